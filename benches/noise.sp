@@ -1,0 +1,44 @@
+Cupel noise: IEEE noise figure of the 16 states at 94 GHz
+.include $ROOT/cells/cupel.sp
+.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/codetable.inc
+.option sparse
+
+* DAC controls, stepped by state
+.param state=0
+vi_mag2 i_mag2 0 {vddd*bit_i_mag2(state)}
+vi_mag1 i_mag1 0 {vddd*bit_i_mag1(state)}
+vi_mag0 i_mag0 0 {vddd*bit_i_mag0(state)}
+vi_neg i_neg 0 {vddd*bit_i_neg(state)}
+vq_mag2 q_mag2 0 {vddd*bit_q_mag2(state)}
+vq_mag1 q_mag1 0 {vddd*bit_q_mag1(state)}
+vq_mag0 q_mag0 0 {vddd*bit_q_mag0(state)}
+vq_neg q_neg 0 {vddd*bit_q_neg(state)}
+
+* detector off
+vrefsel1 refsel1 0 0
+vrefsel0 refsel0 0 0
+vdet_en det_en 0 0
+
+* The load is noiseless, so the figure is the two-port's own; the post refers
+* the source's noise to 290 K.
+vsource source 0 dc 0 ac 1
+rsource source rfin 50
+rload outp outn 100 noisy=0
+
+xcupel rfin outp outn detp detn iref i_mag2 i_mag1 i_mag0 i_neg q_mag2 q_mag1 q_mag0 q_neg
++ refsel1 refsel0 det_en vcc vddd 0 cupel
+
+.control
+set num_threads=1
+let k = 0
+while k < 16
+  alterparam state = $&k
+  reset
+  noise v(outp, outn) vsource lin 1 94e9 94e9 1
+  set name = "noise_{$&k}.txt"
+  print all > $name
+  let k = k + 1
+end
+.endc
+.end

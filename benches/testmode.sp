@@ -1,0 +1,90 @@
+Cupel testmode: detector readings of four states for each reference, and their AC phases
+.include $ROOT/cells/cupel.sp
+.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/codetable.inc
+.include $ROOT/benches/ctrl_cosim.inc
+.options method=gear reltol=1e-4
+
+* reference: 0 off, 1 from I, 2 from Q. ac = 1 holds the logic in reset and
+* sets the DAC pins to the codes of `state` for the AC runs.
+.param reference=0 ac=0 state=0
+
+vclk clk_src 0 pulse(0 {vddd} 0.5n 20p 20p 0.98n 2n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 0.3n 0 0.32n {vddd*(1 - ac)})
+rrst rst_src rst_n 50
+vstate3 state3 0 0
+vstate2 state2 0 0
+vstate1 state1 0 0
+vstate0 state0 0 0
+
+* test_en is high through reset, so the detector is biased at the operating point
+vtest_en test_en 0 {vddd}
+vquadrants quadrants 0 {vddd}
+
+xlogic clk rst_n state3 state2 state1 state0 test_en quadrants
++ i_neg_logic i_mag2_logic i_mag1_logic i_mag0_logic q_neg_logic q_mag2_logic q_mag1_logic q_mag0_logic
++ det_en done reading4 reading3 reading2 reading1 reading0 vddd 0 cupel_logic
+
+* zero in the transients; in the AC runs the logic output is low and these set the codes
+vi_mag2 i_mag2 i_mag2_logic {ac*vddd*bit_i_mag2(state)}
+vi_mag1 i_mag1 i_mag1_logic {ac*vddd*bit_i_mag1(state)}
+vi_mag0 i_mag0 i_mag0_logic {ac*vddd*bit_i_mag0(state)}
+vi_neg i_neg i_neg_logic {ac*vddd*bit_i_neg(state)}
+vq_mag2 q_mag2 q_mag2_logic {ac*vddd*bit_q_mag2(state)}
+vq_mag1 q_mag1 q_mag1_logic {ac*vddd*bit_q_mag1(state)}
+vq_mag0 q_mag0 q_mag0_logic {ac*vddd*bit_q_mag0(state)}
+vq_neg q_neg q_neg_logic {ac*vddd*bit_q_neg(state)}
+
+vrefsel0 refsel0 0 {vddd*(reference == 1)}
+vrefsel1 refsel1 0 {vddd*(reference == 2)}
+
+* -40 dBm available at 94 GHz from 50 ohm
+vsource source 0 dc 0 ac 1 sin(0 6.32m 94e9)
+rsource source rfin 50
+rload outp outn 100
+
+xcupel rfin outp outn detp detn iref i_mag2 i_mag1 i_mag0 i_neg q_mag2 q_mag1 q_mag0 q_neg
++ refsel1 refsel0 det_en vcc vddd 0 cupel
+
+.control
+set num_threads=1
+save v(detp) v(detn) v(reading4) v(reading3) v(reading2) v(reading1) v(reading0) v(outp) v(outn) v(rfin)
+
+* three transients, one per reference setting
+let k = 0
+while k < 3
+  alterparam reference = $&k
+  alterparam ac = 0
+  reset
+  tran 0.5p 16.5n 0 0.5p
+  let detector = v(detp) - v(detn)
+  let code = 16*(v(reading4) > 0.6) + 8*(v(reading3) > 0.6) + 4*(v(reading2) > 0.6) + 2*(v(reading1) > 0.6) + (v(reading0) > 0.6)
+  if k = 0
+    wrdata testmode_off.dat detector code
+  end
+  if k = 1
+    wrdata testmode_i.dat detector code
+  end
+  if k = 2
+    wrdata testmode_q.dat detector code
+  end
+  let k = k + 1
+end
+
+* AC phases of states 1, 5, 9 and 13 at 94 GHz, reference off
+let n = 0
+while n < 4
+  let s = 1 + 4*n
+  alterparam reference = 0
+  alterparam ac = 1
+  alterparam state = $&s
+  reset
+  ac lin 1 94e9 94e9
+  let gain = v(outp) - v(outn)
+  set name = "testmode_ac_{$&n}.dat"
+  wrdata $name gain
+  let n = n + 1
+end
+.endc
+.end

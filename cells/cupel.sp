@@ -1,0 +1,47 @@
+* Cupel top level: LNA, balun, I/Q network, vector modulator, detector and control interface
+.subckt cupel rfin outp outn detp detn iref i_mag2 i_mag1 i_mag0 i_neg q_mag2 q_mag1 q_mag0 q_neg
++ refsel1 refsel0 det_en vcc vddd gnd
+
+* signal path
+xlna rfin lna_out ib_lna vcc gnd lna
+xbalun lna_out vcc bal_p bal_n vb balun
+xiqgen bal_p bal_n ip in qp qn gnd iqgen
+xvm ip in qp qn outp outn vb iref ib_lna ib_det
++ i_mag2_h i_mag1_h i_mag0_h i_neg_h q_mag2_h q_mag1_h q_mag0_h q_neg_h
++ i_mag2_hb i_mag1_hb i_mag0_hb i_neg_hb q_mag2_hb q_mag1_hb q_mag0_hb q_neg_hb vcc gnd vmcore
+
+* output coils feed vcc to the quad collectors and tune out their capacitance
+xoutp outp vcc coil l=110p
+xoutn outn vcc coil l=110p
+
+* test-mode detector
+xdet outp outn ip in qp qn detp detn det_en_h det_en_hb sel_i_h sel_i_hb sel_q_h sel_q_hb ib_det vcc gnd detector
+
+* reference select decode, 00 and 11 both off
+xdec_i sel_i refsel1 refsel0 vddd gnd sg13g2_nor2b_1
+xdec_q sel_q refsel0 refsel1 vddd gnd sg13g2_nor2b_1
+
+* level shifters to vcc
+xls_i_mag2 i_mag2 i_mag2_h i_mag2_hb vddd vcc gnd levelshift
+xls_i_mag1 i_mag1 i_mag1_h i_mag1_hb vddd vcc gnd levelshift
+xls_i_mag0 i_mag0 i_mag0_h i_mag0_hb vddd vcc gnd levelshift
+xls_i_neg i_neg i_neg_h i_neg_hb vddd vcc gnd levelshift
+xls_q_mag2 q_mag2 q_mag2_h q_mag2_hb vddd vcc gnd levelshift
+xls_q_mag1 q_mag1 q_mag1_h q_mag1_hb vddd vcc gnd levelshift
+xls_q_mag0 q_mag0 q_mag0_h q_mag0_hb vddd vcc gnd levelshift
+xls_q_neg q_neg q_neg_h q_neg_hb vddd vcc gnd levelshift
+xls_det_en det_en det_en_h det_en_hb vddd vcc gnd levelshift
+xls_sel_i sel_i sel_i_h sel_i_hb vddd vcc gnd levelshift
+xls_sel_q sel_q sel_q_h sel_q_hb vddd vcc gnd levelshift
+
+* estimated wire loads
+xw_lna lna_out gnd cparasitic c=4f
+xw_balp bal_p gnd cparasitic c=3f
+xw_baln bal_n gnd cparasitic c=3f
+xw_ip ip gnd cparasitic c=3f
+xw_in in gnd cparasitic c=3f
+xw_qp qp gnd cparasitic c=3f
+xw_qn qn gnd cparasitic c=3f
+xw_outp outp gnd cparasitic c=6f
+xw_outn outn gnd cparasitic c=6f
+.ends cupel

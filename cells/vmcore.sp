@@ -1,0 +1,101 @@
+* Vector-modulator core: I and Q Gilbert quads with dump pairs, DACs and bias
+.subckt vmcore ip in qp qn outp outn vb iref ib_lna ib_det
++ i_mag2 i_mag1 i_mag0 i_neg q_mag2 q_mag1 q_mag0 q_neg
++ i_mag2b i_mag1b i_mag0b i_negb q_mag2b q_mag1b q_mag0b q_negb vcc gnd
++ wgt2=4.3 wgt1=1.8 wgt0=0.9
+
+* Every quad and dump device is four Nx=1 instances, each with its own area draw.
+* Nx=1 keeps the base load near its floor, and 0.63 mA per instance at full code
+* sits below the fT peak, so the pairs compress less.
+
+* I pair A
+xqiap1 outp ip eia gnd npn13G2 Nx=1
+xqiap2 outp ip eia gnd npn13G2 Nx=1
+xqiap3 outp ip eia gnd npn13G2 Nx=1
+xqiap4 outp ip eia gnd npn13G2 Nx=1
+xqian1 outn in eia gnd npn13G2 Nx=1
+xqian2 outn in eia gnd npn13G2 Nx=1
+xqian3 outn in eia gnd npn13G2 Nx=1
+xqian4 outn in eia gnd npn13G2 Nx=1
+
+* I pair B, collectors crossed
+xqibp1 outn ip eib gnd npn13G2 Nx=1
+xqibp2 outn ip eib gnd npn13G2 Nx=1
+xqibp3 outn ip eib gnd npn13G2 Nx=1
+xqibp4 outn ip eib gnd npn13G2 Nx=1
+xqibn1 outp in eib gnd npn13G2 Nx=1
+xqibn2 outp in eib gnd npn13G2 Nx=1
+xqibn3 outp in eib gnd npn13G2 Nx=1
+xqibn4 outp in eib gnd npn13G2 Nx=1
+
+* I dump pair
+xqidp1 vcc ip eid gnd npn13G2 Nx=1
+xqidp2 vcc ip eid gnd npn13G2 Nx=1
+xqidp3 vcc ip eid gnd npn13G2 Nx=1
+xqidp4 vcc ip eid gnd npn13G2 Nx=1
+xqidn1 vcc in eid gnd npn13G2 Nx=1
+xqidn2 vcc in eid gnd npn13G2 Nx=1
+xqidn3 vcc in eid gnd npn13G2 Nx=1
+xqidn4 vcc in eid gnd npn13G2 Nx=1
+
+* Q pair A
+xqqap1 outp qp eqa gnd npn13G2 Nx=1
+xqqap2 outp qp eqa gnd npn13G2 Nx=1
+xqqap3 outp qp eqa gnd npn13G2 Nx=1
+xqqap4 outp qp eqa gnd npn13G2 Nx=1
+xqqan1 outn qn eqa gnd npn13G2 Nx=1
+xqqan2 outn qn eqa gnd npn13G2 Nx=1
+xqqan3 outn qn eqa gnd npn13G2 Nx=1
+xqqan4 outn qn eqa gnd npn13G2 Nx=1
+
+* Q pair B, collectors crossed
+xqqbp1 outn qp eqb gnd npn13G2 Nx=1
+xqqbp2 outn qp eqb gnd npn13G2 Nx=1
+xqqbp3 outn qp eqb gnd npn13G2 Nx=1
+xqqbp4 outn qp eqb gnd npn13G2 Nx=1
+xqqbn1 outp qn eqb gnd npn13G2 Nx=1
+xqqbn2 outp qn eqb gnd npn13G2 Nx=1
+xqqbn3 outp qn eqb gnd npn13G2 Nx=1
+xqqbn4 outp qn eqb gnd npn13G2 Nx=1
+
+* Q dump pair
+xqqdp1 vcc qp eqd gnd npn13G2 Nx=1
+xqqdp2 vcc qp eqd gnd npn13G2 Nx=1
+xqqdp3 vcc qp eqd gnd npn13G2 Nx=1
+xqqdp4 vcc qp eqd gnd npn13G2 Nx=1
+xqqdn1 vcc qn eqd gnd npn13G2 Nx=1
+xqqdn2 vcc qn eqd gnd npn13G2 Nx=1
+xqqdn3 vcc qn eqd gnd npn13G2 Nx=1
+xqqdn4 vcc qn eqd gnd npn13G2 Nx=1
+
+* DACs
+xdaci eia eib eid iref i_mag2 i_mag1 i_mag0 i_neg i_mag2b i_mag1b i_mag0b i_negb gnd vmdac
++ wgt2={wgt2} wgt1={wgt1} wgt0={wgt0}
+xdacq eqa eqb eqd iref q_mag2 q_mag1 q_mag0 q_neg q_mag2b q_mag1b q_mag0b q_negb gnd vmdac
++ wgt2={wgt2} wgt1={wgt1} wgt0={wgt0}
+
+* bias master and mirrors, gm/ID 8 like the DAC unit (ID/W 7.9 uA/um)
+xmaster iref iref gnd gnd sg13_hv_nmos w=12.6u l=0.5u ng=2
+xlna ib_lna iref gnd gnd sg13_hv_nmos w=12.6u l=0.5u ng=2
+xdet ib_det iref gnd gnd sg13_hv_nmos w=12.6u l=0.5u ng=2
+
+* base bias: 0.6 mA PTAT through 0.67 kohm puts vb 0.40 V under vcc
+* The PTAT drop shrinks at cold, where Vbe grows, which keeps the DAC headroom.
+xsink vb iref gnd gnd sg13_hv_nmos w=75.6u l=0.5u ng=8
+xrvb vcc vb gnd rppd w=2u l=4.25u
+xcvb vb gnd cap_cmim w=25u l=25u
+
+* wire loads
+xcwip ip gnd cparasitic c=4f
+xcwin in gnd cparasitic c=4f
+xcwqp qp gnd cparasitic c=4f
+xcwqn qn gnd cparasitic c=4f
+xcwoutp outp gnd cparasitic c=10f
+xcwoutn outn gnd cparasitic c=10f
+xcweia eia gnd cparasitic c=4f
+xcweib eib gnd cparasitic c=4f
+xcweid eid gnd cparasitic c=4f
+xcweqa eqa gnd cparasitic c=4f
+xcweqb eqb gnd cparasitic c=4f
+xcweqd eqd gnd cparasitic c=4f
+.ends vmcore

@@ -1,0 +1,1 @@
+"""Measurements and helpers for the Cupel phase shifter."""
