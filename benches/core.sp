@@ -14,7 +14,7 @@ xct ct vb coil l=100p
 xiq inp inn ip in qp qn 0 iqgen
 
 * signed codes to bits
-.param icode=7 qcode=0 wmsb=4.3 wmid=1.8 wlsb=0.9
+.param icode=7 qcode=1 wmsb=4.3 wmid=1.8 wlsb=0.9
 .param imag={abs(icode)} qmag={abs(qcode)}
 .param ci2={floor(imag/4)} ci1={floor(imag/2)-2*floor(imag/4)} ci0={imag-2*floor(imag/2)}
 .param cq2={floor(qmag/4)} cq1={floor(qmag/2)-2*floor(qmag/4)} cq0={qmag-2*floor(qmag/2)}
@@ -45,8 +45,8 @@ rload outp outn 100
 
 .control
 set num_threads=1
-set itab = ( 7 6 4 2 0 -2 -4 -6 -7 -6 -4 -2 0 2 4 6 )
-set qtab = ( 0 2 4 6 7 6 4 2 0 -2 -4 -6 -7 -6 -4 -2 )
+set itab = ( 7 5 3 1 -1 -4 -6 -7 -7 -5 -3 -1 1 4 6 7 )
+set qtab = ( 1 4 6 7 7 5 3 1 -1 -4 -6 -7 -7 -5 -3 -1 )
 
 * operating point at state 0
 op
@@ -86,7 +86,7 @@ let vce_min = vecmin(vce_all)
 echo "vce_max_v = $&vce_max"
 echo "vce_min_v = $&vce_min"
 
-* current-source drains: I carries code 7, Q is fully dumped
+* current-source drains at state 0 (I +7, Q +1)
 let vds = vector(6)
 let vds[0] = v(xvm.xdaci.n2)
 let vds[1] = v(xvm.xdaci.n1)

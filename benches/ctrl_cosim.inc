@@ -20,10 +20,11 @@ artl [d_clk d_rst_n d_state3 d_state2 d_state1 d_state0 d_test_en d_quadrants]
 
 adac [d_i_neg d_i_mag2 d_i_mag1 d_i_mag0 d_q_neg d_q_mag2 d_q_mag1 d_q_mag0 d_det_en d_done
 + d_reading4 d_reading3 d_reading2 d_reading1 d_reading0]
-+ [a_i_neg a_i_mag2 a_i_mag1 a_i_mag0 a_q_neg a_q_mag2 a_q_mag1 a_q_mag0 a_det_en a_done
-+ a_reading4 a_reading3 a_reading2 a_reading1 a_reading0] ctrl_dac
++ [a_i_neg a_i_mag2 a_i_mag1 a_i_mag0 a_q_neg a_q_mag2 a_q_mag1 a_q_mag0 a_det_en done
++ reading4 reading3 reading2 reading1 reading0] ctrl_dac
 
-* kit buffers, so that no bridge drives an analog block
+* kit buffers, so that no bridge drives an analog block; done and reading only
+* go to the bench's probes, so they come straight from the bridges
 xbuf_i_neg i_neg a_i_neg vddd vss sg13g2_buf_4
 xbuf_i_mag2 i_mag2 a_i_mag2 vddd vss sg13g2_buf_4
 xbuf_i_mag1 i_mag1 a_i_mag1 vddd vss sg13g2_buf_4
@@ -33,10 +34,4 @@ xbuf_q_mag2 q_mag2 a_q_mag2 vddd vss sg13g2_buf_4
 xbuf_q_mag1 q_mag1 a_q_mag1 vddd vss sg13g2_buf_4
 xbuf_q_mag0 q_mag0 a_q_mag0 vddd vss sg13g2_buf_4
 xbuf_det_en det_en a_det_en vddd vss sg13g2_buf_4
-xbuf_done done a_done vddd vss sg13g2_buf_4
-xbuf_reading4 reading4 a_reading4 vddd vss sg13g2_buf_4
-xbuf_reading3 reading3 a_reading3 vddd vss sg13g2_buf_4
-xbuf_reading2 reading2 a_reading2 vddd vss sg13g2_buf_4
-xbuf_reading1 reading1 a_reading1 vddd vss sg13g2_buf_4
-xbuf_reading0 reading0 a_reading0 vddd vss sg13g2_buf_4
 .ends cupel_logic

@@ -1,6 +1,6 @@
 * balun: lumped transformer, coils of Q 12 at 94 GHz, centre-tapped secondary
 .subckt balun p1 p2 s1 s2 ct
-+ lp=120p ls=120p k=0.75 kss=0.5 cp=10f cs=10f
++ lp=120p ls=27p k=0.75 kss=0.5 cp=4f cs=10f
 
 * Each secondary half couples to the primary at k*sqrt((1+kss)/2), so that the
 * whole secondary sees k. kss is the coupling between the two halves. The half

@@ -11,8 +11,8 @@ xvm ip in qp qn outp outn vb iref ib_lna ib_det
 + i_mag2_hb i_mag1_hb i_mag0_hb i_neg_hb q_mag2_hb q_mag1_hb q_mag0_hb q_neg_hb vcc gnd vmcore
 
 * output coils feed vcc to the quad collectors and tune out their capacitance
-xoutp outp vcc coil l=110p
-xoutn outn vcc coil l=110p
+xoutp outp vcc coil l=60p
+xoutn outn vcc coil l=60p
 
 * test-mode detector
 xdet outp outn ip in qp qn detp detn det_en_h det_en_hb sel_i_h sel_i_hb sel_q_h sel_q_hb ib_det vcc gnd detector

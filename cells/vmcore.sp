@@ -76,14 +76,18 @@ xdacq eqa eqb eqd iref q_mag2 q_mag1 q_mag0 q_neg q_mag2b q_mag1b q_mag0b q_negb
 
 * bias master and mirrors, gm/ID 8 like the DAC unit (ID/W 7.9 uA/um)
 xmaster iref iref gnd gnd sg13_hv_nmos w=12.6u l=0.5u ng=2
-xlna ib_lna iref gnd gnd sg13_hv_nmos w=12.6u l=0.5u ng=2
-xdet ib_det iref gnd gnd sg13_hv_nmos w=12.6u l=0.5u ng=2
+xmir_lna ib_lna iref gnd gnd sg13_hv_nmos w=12.6u l=0.5u ng=2
+xmir_det ib_det iref gnd gnd sg13_hv_nmos w=12.6u l=0.5u ng=2
 
-* base bias: 0.6 mA PTAT through 0.67 kohm puts vb 0.40 V under vcc
+* base bias: about 0.7 mA PTAT (the sink sits at 2.1 V) through 0.58 kohm puts vb 0.41 V under vcc
 * The PTAT drop shrinks at cold, where Vbe grows, which keeps the DAC headroom.
-xsink vb iref gnd gnd sg13_hv_nmos w=75.6u l=0.5u ng=8
-xrvb vcc vb gnd rppd w=2u l=4.25u
-xcvb vb gnd cap_cmim w=25u l=25u
+xsink vbias iref gnd gnd sg13_hv_nmos w=75.6u l=0.5u ng=8
+xrvb vcc vbias gnd rppd w=2u l=4.25u
+xcvb vbias gnd cap_cmim w=25u l=25u
+
+* The quad bases show about -25 ohm in common mode below 10 GHz (capacitive emitter
+* nodes). This resistor keeps the centre-tap loop lossy; base current drops under 1 mV on it.
+xrdamp vbias vb gnd rppd w=2u l=0.15u
 
 * wire loads
 xcwip ip gnd cparasitic c=4f

@@ -43,7 +43,8 @@ def main(argv=None):
     parser.add_argument("--levels", required=True, help="comma-separated source amplitudes, volts peak, rising")
     parser.add_argument("--window", type=float, nargs=2, required=True, metavar=("START", "STOP"))
     parser.add_argument("--long-window", type=float, nargs=2, metavar=("START", "STOP"),
-                        help="window of drive_long.dat, the repeat of the first level at a longer run")
+                        help="window of drive_long.dat, one level repeated in a longer run")
+    parser.add_argument("--long-level", type=int, default=0, help="index of the level that drive_long.dat repeats")
     parser.add_argument("--frequency", type=float, default=94e9)
     parser.add_argument("folder", nargs="?")
     args = parser.parse_args(argv)
@@ -61,7 +62,9 @@ def main(argv=None):
         if args.long_window:
             rows = read_columns(folder / "drive_long.dat", 2, min_rows=100)
             out = phasor([r[0] for r in rows], [r[1] for r in rows], args.frequency, *args.long_window)
-            length_db = abs(output_dbm(out) - levels[0] - gains[0])
+            if not 0 <= args.long_level < len(levels):
+                raise DataError(f"no level {args.long_level} to repeat")
+            length_db = abs(output_dbm(out) - levels[args.long_level] - gains[args.long_level])
     except (DataError, ValueError) as error:
         sys.exit(f"drive: {error}")
     print_figure("p1db_dbm", compression, 2)

@@ -14,12 +14,15 @@ AMPLITUDE_TOLERANCE_DB = 3.0
 
 
 def state_phasors(times, values, frequency, start, period, window):
-    """One phasor per state, fitted over the last `window` seconds of its period."""
-    result = []
+    """One phasor per state, fitted over the last `window` seconds of its period,
+    and the largest share of the output that the fitted tone does not explain."""
+    result, residuals = [], []
     for k in range(STATES):
         stop = start + (k + 1) * period
-        result.append(phasor(times, values, frequency, stop - window, stop))
-    return result
+        tone, left = phasor(times, values, frequency, stop - window, stop, residual=True)
+        result.append(tone)
+        residuals.append(left)
+    return result, max(residuals)
 
 
 def judge(phasors):
@@ -50,13 +53,14 @@ def main(argv=None):
         rows = read_columns(run_folder(args.folder) / args.file, 2, min_rows=100)
         times = [row[0] for row in rows]
         values = [row[1] for row in rows]
-        phasors = state_phasors(times, values, args.frequency, args.start, args.period, args.window)
+        phasors, residual = state_phasors(times, values, args.frequency, args.start, args.period, args.window)
         passed, phase_errors, deviations = judge(phasors)
     except DataError as error:
         sys.exit(f"function: {error}")
     print(f"states_ok = {passed}")
     print_figure("worst_state_phase_err_deg", max(abs(e) for e in phase_errors))
     print_figure("worst_state_amp_dev_db", max(abs(d) for d in deviations))
+    print_figure("residual_pct", 100 * residual, 2)
 
 
 if __name__ == "__main__":

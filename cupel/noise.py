@@ -54,11 +54,16 @@ def noise_factor(total, source, temp_kelvin):
 
 
 def block_of(name, blocks):
-    """The block whose instance name appears in a contribution's name, else 'other'."""
+    """The block whose instance name comes first in a contribution's name, else 'other'.
+
+    The first match counts, so a mirror named xlna inside xvm stays with xvm.
+    """
+    found = []
     for block in blocks:
-        if re.search(rf"(^|[._]){re.escape(block)}([._]|$)", name):
-            return block
-    return "other"
+        match = re.search(rf"(^|[._]){re.escape(block)}([._]|$)", name)
+        if match:
+            found.append((match.start(), block))
+    return min(found)[1] if found else "other"
 
 
 def shares(values, blocks):

@@ -9,8 +9,11 @@ from cupel.data import DataError
 SLACK_S = 1e-15
 
 
-def phasor(times, values, frequency, start, stop):
+def phasor(times, values, frequency, start, stop, residual=False):
     """Least-squares fit of a cos(wt) - b sin(wt) + c over [start, stop]; returns a + jb.
+
+    With residual, also returns the rms of what the fit leaves, as a share of
+    the tone's rms, which shows any other tone or oscillation in the window.
 
     The window must hold at least four whole periods, so that a missing or
     short waveform is refused rather than fitted.
@@ -34,7 +37,13 @@ def phasor(times, values, frequency, start, stop):
     t = times[chosen]
     basis = numpy.column_stack([numpy.cos(omega * t), -numpy.sin(omega * t), numpy.ones_like(t)])
     solution, *_ = numpy.linalg.lstsq(basis, values[chosen], rcond=None)
-    return complex(solution[0], solution[1])
+    tone = complex(solution[0], solution[1])
+    if not residual:
+        return tone
+    if tone == 0:
+        raise DataError("no tone in the window")
+    left = values[chosen] - basis @ solution
+    return tone, float(numpy.sqrt(numpy.mean(left ** 2)) / (abs(tone) / math.sqrt(2)))
 
 
 def mean_value(times, values, start, stop):

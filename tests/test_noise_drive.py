@@ -83,3 +83,25 @@ def test_drive_main_on_a_compressing_tone(tmp_path, capsys):
     gain = float(printed.split("small_signal_gain_db = ")[1].split()[0])
     # 10 V/V into 100 ohm from a 50 ohm source: 10*log10(100 * 8 * 50 / 200) = 23 dB
     assert gain == pytest.approx(10 * math.log10(100 * 400 / 200), abs=0.01)
+
+
+def test_drive_length_check_compares_the_repeated_level(tmp_path, capsys):
+    t = numpy.arange(0, 3e-9, 0.5e-12)
+    amplitudes = [0.001, 0.01, 0.03, 0.1]
+    for n, a in enumerate(amplitudes):
+        out = 10 * a / (1 + (a / 0.05) ** 2)
+        numpy.savetxt(tmp_path / f"drive_{n}.dat", numpy.column_stack([t, out * numpy.cos(2 * math.pi * 94e9 * t)]))
+    # the repeat of level 2 comes out 0.5 dB higher
+    out = 10 * 0.03 / (1 + (0.03 / 0.05) ** 2) * 10 ** (0.5 / 20)
+    numpy.savetxt(tmp_path / "drive_long.dat", numpy.column_stack([t, out * numpy.cos(2 * math.pi * 94e9 * t)]))
+    drive.main(["--levels", ",".join(map(str, amplitudes)), "--window", "1e-9", "2e-9",
+                "--long-window", "1.5e-9", "2.5e-9", "--long-level", "2", str(tmp_path)])
+    assert "length_check_db = 0.500" in capsys.readouterr().out
+
+
+def test_block_is_the_outermost_instance_in_either_order():
+    name = "n.xcupel.xvm.xlna.nsg13_hv_nmos"
+    assert noise.block_of(name, ["xlna", "xvm"]) == "xvm"
+    assert noise.block_of(name, ["xvm", "xlna"]) == "xvm"
+    assert noise.block_of("q.xcupel.xlna.xq1.qnpn13g2", ["xvm", "xlna"]) == "xlna"
+    assert noise.block_of("rsomething", ["xvm"]) == "other"

@@ -49,7 +49,7 @@ def ideal_states(amplitude=0.2):
 
 def test_function_counts_all_good_states():
     t, v = waveform(ideal_states())
-    passed, errors, deviations = function.judge(function.state_phasors(t, v, F, 0.4e-9, PERIOD, 0.5e-9))
+    passed, errors, deviations = function.judge(function.state_phasors(t, v, F, 0.4e-9, PERIOD, 0.5e-9)[0])
     assert passed == 16
     assert max(abs(e) for e in errors) < 0.1
 
@@ -59,14 +59,14 @@ def test_function_rejects_a_state_twelve_degrees_off_and_one_at_half_amplitude_s
     states[4] *= cmath.exp(1j * math.radians(12))
     states[9] *= 10 ** (-3.5 / 20)
     t, v = waveform(states)
-    passed, errors, deviations = function.judge(function.state_phasors(t, v, F, 0.4e-9, PERIOD, 0.5e-9))
+    passed, errors, deviations = function.judge(function.state_phasors(t, v, F, 0.4e-9, PERIOD, 0.5e-9)[0])
     assert passed == 14
     assert errors[4] == pytest.approx(12, abs=0.1)
 
 
 def test_function_swapped_direction_fails_most_states():
     t, v = waveform([s.conjugate() for s in ideal_states()])
-    passed, _, _ = function.judge(function.state_phasors(t, v, F, 0.4e-9, PERIOD, 0.5e-9))
+    passed, _, _ = function.judge(function.state_phasors(t, v, F, 0.4e-9, PERIOD, 0.5e-9)[0])
     assert passed <= 2
 
 
@@ -81,3 +81,15 @@ def test_function_main_prints_count(tmp_path, capsys):
     numpy.savetxt(tmp_path / "function.dat", numpy.column_stack([t, v]))
     function.main(["--start", "0.4e-9", str(tmp_path)])
     assert "states_ok = 16" in capsys.readouterr().out
+
+
+def test_residual_shows_a_second_tone_in_either_state():
+    t, v = waveform(ideal_states())
+    clean = function.state_phasors(t, v, F, 0.4e-9, PERIOD, 0.5e-9)[1]
+    assert clean < 0.03
+    # a 40 GHz oscillation at a tenth of the carrier's amplitude
+    spur = 0.02 * numpy.cos(2 * math.pi * 40e9 * t)
+    _, with_spur = function.state_phasors(t, v + spur, F, 0.4e-9, PERIOD, 0.5e-9)
+    assert with_spur == pytest.approx(0.1, rel=0.15)
+    late = numpy.where(t > 20e-9, spur, 0)
+    assert function.state_phasors(t, v + late, F, 0.4e-9, PERIOD, 0.5e-9)[1] == pytest.approx(0.1, rel=0.15)

@@ -19,9 +19,9 @@ module cupel_ctrl_tb;
   int checks = 0;
   int seed = 7;
 
-  // architecture code table, kept apart from the RTL's
-  int i_table[16] = '{7, 7, 5, 3, 0, -3, -5, -7, -7, -7, -5, -3, 0, 3, 5, 7};
-  int q_table[16] = '{0, 3, 5, 7, 7, 7, 5, 3, 0, -3, -5, -7, -7, -7, -5, -3};
+  // expected code table, typed apart from the RTL's
+  int i_table[16] = '{7, 5, 3, 1, -1, -4, -6, -7, -7, -5, -3, -1, 1, 4, 6, 7};
+  int q_table[16] = '{1, 4, 6, 7, 7, 5, 3, 1, -1, -4, -6, -7, -7, -5, -3, -1};
 
   cupel_ctrl dut (.*);
 

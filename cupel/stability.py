@@ -1,0 +1,149 @@
+"""LNA stability figures: Edwards-Sinsky mu and a Nyquist test at the interstage plane.
+
+The stability bench writes two wrdata files into $SIGNOFF_DIR. The first holds the
+two-port S parameters of the LNA with its balun, the second the reflection
+coefficients looking both ways from the interstage node with both ports terminated.
+The loop product of those two encircles 1 when the interstage oscillates, even where
+mu of the whole two-port passes.
+"""
+
+import cmath
+import math
+import os
+import pathlib
+import sys
+
+SPARAMS_FILE = "stability_sparams.txt"
+LOOP_FILE = "stability_interstage.txt"
+SPARAMS_COLUMNS = ["frequency", "s11_re", "s11_im", "s12_re", "s12_im",
+                   "s21_re", "s21_im", "s22_re", "s22_im"]
+LOOP_COLUMNS = ["frequency", "gamma1_re", "gamma1_im", "gamma2_re", "gamma2_im"]
+
+# A Nyquist count needs a dense sweep, so a loop file this short is refused.
+MIN_LOOP_ROWS = 16
+
+# Largest phase step of (L - 1) between samples that we still trust to be
+# unwrapped the short way round.
+MAX_STEP_RAD = 0.75 * math.pi
+
+
+class StabilityDataError(ValueError):
+    pass
+
+
+def read_table(path, columns, min_rows=2):
+    """Read a wrdata file with wr_vecnames and wr_singlescale into column lists."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise StabilityDataError(f"missing stability data {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise StabilityDataError(f"{path} is empty")
+    header = lines[0].split()
+    if header != columns:
+        raise StabilityDataError(f"{path}: header {header} is not {columns}")
+
+    data = {name: [] for name in columns}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise StabilityDataError(
+                f"{path}:{number}: {len(fields)} fields where {len(columns)} are expected")
+        for name, field in zip(columns, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise StabilityDataError(f"{path}:{number}: {field!r} is not a number") from None
+            if not math.isfinite(value):
+                raise StabilityDataError(f"{path}:{number}: {name} is {field}")
+            data[name].append(value)
+
+    rows = len(data["frequency"])
+    if rows < min_rows:
+        raise StabilityDataError(f"{path}: {rows} data rows, at least {min_rows} needed")
+    frequency = data["frequency"]
+    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
+        raise StabilityDataError(f"{path}: frequency does not rise monotonically")
+    return data
+
+
+def complex_column(data, name):
+    return [complex(re, im) for re, im in zip(data[name + "_re"], data[name + "_im"])]
+
+
+def mu(s11, s12, s21, s22):
+    """Edwards-Sinsky source-side mu at one frequency."""
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * s11.conjugate()) + abs(s12 * s21))
+
+
+def mu_min(data):
+    values = [mu(*point) for point in zip(*(complex_column(data, name)
+                                              for name in ("s11", "s12", "s21", "s22")))]
+    index = min(range(len(values)), key=values.__getitem__)
+    return values[index], data["frequency"][index]
+
+
+def encirclements(loop):
+    """Net clockwise encirclements of 1 by the loop product over the whole Nyquist contour.
+
+    The sweep covers positive frequencies only. For a real network L(-f) is the
+    conjugate of L(f), so the contour runs the mirrored sweep from high to low
+    frequency, then the sweep itself, and is closed by straight segments at both
+    ends. Positive means clockwise, which with stable halves counts the zeros of
+    1 - L in the right half plane. A complex pair of them counts 2.
+    """
+    shifted = [value - 1 for value in loop]
+    if any(value == 0 for value in shifted):
+        raise StabilityDataError("the loop product passes exactly through 1")
+    contour = [value.conjugate() for value in reversed(shifted)] + shifted
+    contour.append(contour[0])
+
+    total = 0.0
+    for index, (start, end) in enumerate(zip(contour, contour[1:])):
+        step = cmath.phase(end / start)
+        closing = index in (len(shifted) - 1, len(contour) - 2)
+        if not closing and abs(step) > MAX_STEP_RAD:
+            raise StabilityDataError("loop sweep too coarse to count encirclements")
+        total += step
+    return -round(total / (2 * math.pi))
+
+
+def loop_product(data):
+    gamma1 = complex_column(data, "gamma1")
+    gamma2 = complex_column(data, "gamma2")
+    return [first * second for first, second in zip(gamma1, gamma2)]
+
+
+def margin(loop):
+    return min(abs(value - 1) for value in loop)
+
+
+def figures(folder):
+    folder = pathlib.Path(folder)
+    sparams = read_table(folder / SPARAMS_FILE, SPARAMS_COLUMNS)
+    loop_data = read_table(folder / LOOP_FILE, LOOP_COLUMNS, MIN_LOOP_ROWS)
+    loop = loop_product(loop_data)
+    least, _ = mu_min(sparams)
+    return {
+        "mu_min": least,
+        "interstage_encirclements": abs(encirclements(loop)),
+        "interstage_margin": margin(loop),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        results = figures(folder)
+    except StabilityDataError as error:
+        print(f"stability: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
