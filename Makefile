@@ -53,9 +53,9 @@ test: all
 	bash tests/rtl/run.sh
 
 check: test
+	@echo "== signoff/pending"; cat signoff/pending
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
-	@echo "== signoff/pending"; cat signoff/pending

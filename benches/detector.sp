@@ -3,7 +3,7 @@ detector block bench: square law, settling, offset, supply current and Vce
 .param den_on=1 ref_sel=0 a_half=5m tap_amp=10m out_ac=0.5 tap_ac=0
 .param td_first={141/94e9} td_second={329/94e9}
 
-xdet outp outn ip in qp qn detp detn den denb seli selib selq selqb ib vcc 0 detector
+xdet outp outn ip in qp qn detp detn den denb seli selq ib vcc 0 detector
 
 vcc vcc 0 {vdd}
 iib ib 0 100u
@@ -12,9 +12,7 @@ iib ib 0 100u
 vden den 0 {den_on*vdd}
 vdenb denb 0 {(1-den_on)*vdd}
 vseli seli 0 {ref_sel == 1 ? vdd : 0}
-vselib selib 0 {ref_sel == 1 ? 0 : vdd}
 vselq selq 0 {ref_sel == 2 ? vdd : 0}
-vselqb selqb 0 {ref_sel == 2 ? 0 : vdd}
 
 * modulator output: 50 ohm per side, amplitude stepped from 0 to a_half to 2 a_half on whole periods
 vout_p1 srcp midp dc {vdd} ac {out_ac} sin({vdd} {a_half} 94e9 {td_first})

@@ -6,6 +6,9 @@ Cupel drive: output phase and gain against input power at 94 GHz
 * about 15 degrees against 0.25 ps, but the phase between two states by only
 * 0.1 degree and their gain by 0.05 dB. Every figure here is relative, so we
 * take 1 ps to keep the run short.
+* A reltol of 3e-3 halves the timepoints. Against the default it moved the
+* phase between two states by 0.4 degree and their gain by 0.01 dB.
+.option reltol=3e-3
 
 * state 2, detector off
 .param state=2 amplitude=3.56m

@@ -6,6 +6,9 @@ Cupel function: the whole circuit steps all 16 states at 94 GHz under its contro
 * about 15 degrees against 0.25 ps, but the phase between two states by only
 * 0.1 degree and their gain by 0.05 dB. Every figure here is relative, so we
 * take 1 ps to keep the run short.
+* A reltol of 3e-3 halves the timepoints. Against the default it moved the
+* phase between two states by 0.4 degree and their gain by 0.01 dB.
+.option reltol=3e-3
 
 * 500 MHz clock with 20 ps edges; rising edges at 0.5 ns + 2 ns n
 vclk clk_src 0 pulse(0 {vddd} 0.5n 20p 20p 0.98n 2n)

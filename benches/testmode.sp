@@ -42,8 +42,8 @@ vq_neg q_neg q_neg_logic {ac_run*vddd*bit_q_neg(state)}
 vrefsel0 refsel0 0 {vddd*(ref_setting == 1)}
 vrefsel1 refsel1 0 {vddd*(ref_setting == 2)}
 
-* -40 dBm available at 94 GHz from 50 ohm
-vsource source 0 dc 0 ac 1 sin(0 6.32m 94e9)
+* -36 dBm available at 94 GHz from 50 ohm, which puts about 10 mV on the squarer bases
+vsource source 0 dc 0 ac 1 sin(0 10m 94e9)
 rsource source rfin 50
 rload outp outn 100
 
@@ -62,7 +62,7 @@ while k < 3
   reset
   tran 1p 16.5n 0 1p
   let detector = v(detp) - v(detn)
-  let code = 16*(v(reading4) > 0.6) + 8*(v(reading3) > 0.6) + 4*(v(reading2) > 0.6) + 2*(v(reading1) > 0.6) + (v(reading0) > 0.6)
+  let code = 16*(v(reading4) gt 0.6) + 8*(v(reading3) gt 0.6) + 4*(v(reading2) gt 0.6) + 2*(v(reading1) gt 0.6) + (v(reading0) gt 0.6)
   if k = 0
     wrdata testmode_off.dat detector code
   end

@@ -15,7 +15,7 @@ xoutp outp vcc coil l=60p
 xoutn outn vcc coil l=60p
 
 * test-mode detector
-xdet outp outn ip in qp qn detp detn det_en_h det_en_hb sel_i_h sel_i_hb sel_q_h sel_q_hb ib_det vcc gnd detector
+xdet outp outn ip in qp qn detp detn det_en_h det_en_hb sel_i_h sel_q_h ib_det vcc gnd detector
 
 * reference select decode, 00 and 11 both off
 xdec_i sel_i refsel1 refsel0 vddd gnd sg13g2_nor2b_1

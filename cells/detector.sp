@@ -1,5 +1,5 @@
 * detector: reference coupler, HBT squaring cells with cascodes, reference cells, RC filter
-.subckt detector outp outn ip in qp qn detp detn den denb seli selib selq selqb ib vcc gnd
+.subckt detector outp outn ip in qp qn detp detn den denb seli selq ib vcc gnd
 
 * bias from ib
 xmp_ib ib ib vcc vcc sg13_hv_pmos w=20u l=2u ng=4 $ 100 uA diode, 5 um fingers for the mirror ratios

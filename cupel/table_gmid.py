@@ -1,6 +1,7 @@
 """gm/ID table of the sg13_hv devices from the ngspice sweep in tables/gmid.sp."""
 
 import csv
+import math
 import pathlib
 
 COLUMNS = ["vgs", "l_um", "id_n", "gm_n", "gds_n", "id_p", "gm_p", "gds_p"]
@@ -21,7 +22,12 @@ def read_sweep(path):
         fields = line.split()
         if len(fields) != len(header):
             raise ValueError(f"{path.name}:{number}: {len(fields)} fields, expected {len(header)}")
-        values = [float(field) for field in fields]
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path.name}:{number}: not a number in {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path.name}:{number}: non-finite value in {line!r}")
         rows.append(dict(zip(COLUMNS, values)))
     if not rows:
         raise ValueError(f"{path.name}: no data")
