@@ -1,4 +1,5 @@
-Cupel testmode: detector readings of four states for each reference, and their AC phases
+Cupel testmode: detector readings of four states for one reference, or one state's AC phase
+* cupel/testmode.py sets the parameters and the analysis of each run
 .include $ROOT/cells/cupel.sp
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/codetable.inc
@@ -7,6 +8,7 @@ Cupel testmode: detector readings of four states for each reference, and their A
 * about 15 degrees against 0.25 ps, but the phase between two states by only
 * 0.1 degree and their gain by 0.05 dB. Every figure here is relative, so we
 * take 1 ps to keep the run short.
+.option reltol=3e-3
 
 * ref_setting: 0 off, 1 from I, 2 from Q. ac_run = 1 holds the logic in reset and
 * sets the DAC pins to the codes of `state` for the AC runs.
@@ -42,52 +44,11 @@ vq_neg q_neg q_neg_logic {ac_run*vddd*bit_q_neg(state)}
 vrefsel0 refsel0 0 {vddd*(ref_setting == 1)}
 vrefsel1 refsel1 0 {vddd*(ref_setting == 2)}
 
-* -36 dBm available at 94 GHz from 50 ohm, which puts about 10 mV on the squarer bases
+* -36 dBm available at 94 GHz from 50 ohm, aiming at about 10 mV on the squarer bases
 vsource source 0 dc 0 ac 1 sin(0 10m 94e9)
 rsource source rfin 50
 rload outp outn 100
 
 xcupel rfin outp outn detp detn iref i_mag2 i_mag1 i_mag0 i_neg q_mag2 q_mag1 q_mag0 q_neg
 + refsel1 refsel0 det_en vcc vddd 0 cupel
-
-.control
-set num_threads=1
-save v(detp) v(detn) v(reading4) v(reading3) v(reading2) v(reading1) v(reading0) v(outp) v(outn) v(rfin)
-
-* three transients, one per reference setting
-let k = 0
-while k < 3
-  alterparam ref_setting = $&k
-  alterparam ac_run = 0
-  reset
-  tran 1p 16.5n 0 1p
-  let detector = v(detp) - v(detn)
-  let code = 16*(v(reading4) gt 0.6) + 8*(v(reading3) gt 0.6) + 4*(v(reading2) gt 0.6) + 2*(v(reading1) gt 0.6) + (v(reading0) gt 0.6)
-  if k = 0
-    wrdata testmode_off.dat detector code
-  end
-  if k = 1
-    wrdata testmode_i.dat detector code
-  end
-  if k = 2
-    wrdata testmode_q.dat detector code
-  end
-  let k = k + 1
-end
-
-* AC phases of states 1, 5, 9 and 13 at 94 GHz, reference off
-let n = 0
-while n < 4
-  let s = 1 + 4*n
-  alterparam ref_setting = 0
-  alterparam ac_run = 1
-  alterparam state = $&s
-  reset
-  ac lin 1 94e9 94e9
-  let gain = v(outp) - v(outn)
-  set name = "testmode_ac_{$&n}.dat"
-  wrdata $name gain
-  let n = n + 1
-end
-.endc
 .end

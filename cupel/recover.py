@@ -61,12 +61,19 @@ def drift_pct(settings, scale):
     return 100 * max(abs(values[-1] - values[0]) for values in settings) / scale
 
 
-def sequence_start(times, codes):
-    """Time at which the reading index first reads 0: the zero-code reading's period."""
+def sequence_start(times, codes, idle=31):
+    """Time at which the reading index first reads 0 after idling: the zero-code reading's period.
+
+    The index may read 0 for a moment at the start, before the logic's outputs
+    settle, so a 0 counts only once the idle code has been seen.
+    """
+    idled = False
     for t, code in zip(times, codes):
-        if round(code) == 0:
+        if round(code) == idle:
+            idled = True
+        elif idled and round(code) == 0:
             return t
-    raise DataError("the reading index never reads 0, so the sequence did not start")
+    raise DataError("the reading index never reads 0 after idling, so the sequence did not start")
 
 
 def check_steps(times, codes, start, period, count):
@@ -78,37 +85,47 @@ def check_steps(times, codes, start, period, count):
             raise DataError(f"reading index {codes[index]:g} in period {n}, so the sequence is out of step")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--states", type=int, default=4)
-    parser.add_argument("--period", type=float, default=2e-9)
-    parser.add_argument("--window", type=float, default=0.4e-9)
-    parser.add_argument("folder", nargs="?")
-    args = parser.parse_args(argv)
-    try:
-        folder = run_folder(args.folder)
-        count = args.states + 2
-        series = {}
-        for setting in SETTINGS:
-            rows = read_columns(folder / f"testmode_{setting}.dat", 4, min_rows=100)
-            times = [r[0] for r in rows]
-            codes = [r[3] for r in rows]
-            start = sequence_start(times, codes)
-            check_steps(times, codes, start, args.period, count)
-            series[setting] = readings(times, [r[1] for r in rows], start, args.period, args.window, count)
-        ac = []
-        for k in range(args.states):
-            rows = read_columns(folder / f"testmode_ac_{k}.dat", 3, min_rows=1)
-            ac.append(complex(rows[0][1], rows[0][2]))
-        recovered = recover(series["off"], series["i"], series["q"])
-        rms, errors = phase_rms(recovered, ac)
-        drift = drift_pct(series.values(), series["i"][0] - series["off"][0])
-    except DataError as error:
-        sys.exit(f"testmode: {error}")
+def figures(folder, states, period=2e-9, window=0.4e-9):
+    """rms phase error, each state's error and the zero-code drift from a run folder.
+
+    The folder holds testmode_off.dat, testmode_i.dat and testmode_q.dat (time,
+    detector output, time, reading index) and testmode_ac_K.dat for each state.
+    """
+    count = states + 2
+    series = {}
+    for setting in SETTINGS:
+        rows = read_columns(folder / f"testmode_{setting}.dat", 4, min_rows=100)
+        times = [r[0] for r in rows]
+        codes = [r[3] for r in rows]
+        start = sequence_start(times, codes)
+        check_steps(times, codes, start, period, count)
+        series[setting] = readings(times, [r[1] for r in rows], start, period, window, count)
+    ac = []
+    for k in range(states):
+        rows = read_columns(folder / f"testmode_ac_{k}.dat", 3, min_rows=1)
+        ac.append(complex(rows[0][1], rows[0][2]))
+    recovered = recover(series["off"], series["i"], series["q"])
+    rms, errors = phase_rms(recovered, ac)
+    return rms, errors, drift_pct(series.values(), series["i"][0] - series["off"][0])
+
+
+def report(rms, errors, drift):
     print_figure("phase_rms_deg", rms)
     for k, error in enumerate(errors, start=1):
         print_figure(f"phase_err_{k}_deg", error)
     print_figure("zero_drift_pct", drift)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--states", type=int, default=4)
+    parser.add_argument("folder", nargs="?")
+    args = parser.parse_args(argv)
+    try:
+        result = figures(run_folder(args.folder), args.states)
+    except DataError as error:
+        sys.exit(f"testmode: {error}")
+    report(*result)
 
 
 if __name__ == "__main__":

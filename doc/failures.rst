@@ -167,3 +167,84 @@ Icarus unknown check
 The logic bench first used ``$isunknown`` on a 15-bit concatenation, which
 Icarus 13 returned as 1 for known values, so every check failed. It now
 compares a reduction XOR with ``1'bx``.
+
+Level shifter, second cut
+-------------------------
+
+The second level shifter drives both latch pull-downs from kit inverters on
+vddd, because an hv inverter on vddd has almost no pull-up at 1.08 V and
+-40 C. It reaches 0.59 ns at typical and 0.74 to 0.85 ns at the slow corners,
+about twice as fast as the first cut but still over 0.5 ns. The latch's rising
+node is the limit, since its pull-up must stay weak for the pull-down to win at
+vcc 2.625 V. Several variants were tried and dropped: an hv NMOS with its
+source on the input (would not flip back at slow_cold, 355 uA static), one
+output inverter per side without predrivers (0.94 to 1.4 ns), pulsed and
+self-cutoff pull-ups (0.94 to 1.5 ns), vddd-gated PMOS in series with the
+pull-ups (0.88 ns or worse) and MIM coupling into the latch (0.84 to 1.1 ns).
+Halving the sign-switch load only took slow_cold from 0.74 to 0.70 ns.
+
+Transient accuracy at 94 GHz
+----------------------------
+
+The trapezoidal rule warps frequency by the step size, so the absolute phase of
+a 94 GHz output moved by about 15 degrees between 0.25 ps and 1 ps steps. The
+phase between two states moved by only 0.1 degree, and every transient figure
+here is relative, so the benches use a 1 ps maximum step.
+
+Two ways to take fewer timepoints failed. Overriding XSPICE's trtol of 1 with
+``xtrtol=7`` let the step size wander through the run, and the function bench
+at typical fell from 16 to 14 states with up to 10 percent of the output left
+unexplained by the 94 GHz fit. Larger values stopped with "timestep too small"
+at the first state change. Both were dropped. A reltol of 3e-3 halves the
+timepoints and moved the phase between two states by 0.4 degree, so the
+transient benches use it.
+
+Operators in ngspice control blocks
+-----------------------------------
+
+The test-mode bench first built the reading index with ``>`` in a ``let``, which
+ngspice took as output redirection, so the first transient wrote a file named
+``0.6)`` and no readings. The comparison is now written ``gt``. A parameter
+named ``ac`` failed the same way, as an analysis keyword, and was renamed.
+
+LNA tuning
+----------
+
+The first hand-picked LNA values peaked near 64 GHz and gave 16 dB at 94 GHz,
+because the coils were too large. A bounded search over the matching values
+then fixed it. Its first, unbounded run had pushed the interstage feed coil to
+1.6 nH and S11 to -6.8 dB, so the search got bounds and a heavier weight on
+S11. A 30 ohm cascode base resistor cost 1.4 dB of gain, and 15 ohm keeps mu
+at 1.05.
+
+The finished LNA still has a gain peak of about 21 dB near 28 GHz, where the
+490 pH interstage feed coil resonates with the 580 fF coupling capacitor. The
+interstage reflection product comes closest to 1 there (0.36 away). It is
+stable at every corner but is left for the corner work.
+
+fT table at low current
+-----------------------
+
+Extrapolated from h21, fT read about 16 GHz below roughly 50 uA per Nx,
+where the collector-base feedthrough dominates h21. The table and its plot
+start at 50 uA per Nx.
+
+Co-simulation across analyses
+-----------------------------
+
+The first test-mode bench ran its three transients and four AC points in one
+ngspice session, stepping the reference with ``alterparam`` and ``reset``. Only
+the first transient worked. At every later analysis d_cosim reported
+"mismatched XSPICE/co-simulator input counts: 8/0", because it cannot restart
+Icarus, and the logic's outputs stayed still. The bench is now a command,
+``cupel/testmode.py``, that runs each transient and each AC point as its own
+ngspice run of the same netlist and seed, so every run sees the same mismatch
+sample.
+
+Start of the reading sequence
+-----------------------------
+
+The reading index reads 0 for a moment at the start of a transient, before the
+logic's outputs settle, and the first recovery took that as the zero-code
+reading. A 0 now counts only after the idle code 31 has been seen, and the
+index in the middle of every period must match its period's number.

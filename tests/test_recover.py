@@ -103,8 +103,14 @@ def test_main_end_to_end(tmp_path, capsys):
 
 
 def test_sequence_out_of_step_is_refused():
-    times = [0, 1, 2, 3, 4, 5]
-    codes = [31, 0, 1, 3, 3, 4]
+    times = [0, 1, 2, 3, 4, 5, 6]
+    codes = [0, 31, 0, 1, 3, 3, 4]
     start = recover.sequence_start(times, codes)
     with pytest.raises(DataError, match="out of step"):
         recover.check_steps(times, codes, start, 1.0, 4)
+
+
+def test_sequence_start_skips_the_settling_zero():
+    assert recover.sequence_start([0, 1, 2, 3], [0, 31, 31, 0]) == 3
+    with pytest.raises(DataError):
+        recover.sequence_start([0, 1, 2], [0, 0, 0])

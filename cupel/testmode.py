@@ -1,0 +1,90 @@
+"""Test-mode bench: one ngspice run per reference setting and per AC state, then phase recovery.
+
+d_cosim cannot restart Icarus for a second analysis in one ngspice session, so
+each transient, and each AC point, is its own ngspice run of the same netlist
+and seed, which keeps the mismatch sample the same in all of them.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from cupel import recover
+from cupel.data import DataError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BODY = ROOT / "benches" / "testmode.sp"
+PARAMS = re.compile(r"^\.param ref_setting=\S+ ac_run=\S+ state=\S+$", re.M)
+SETTINGS = {"off": 0, "i": 1, "q": 2}
+AC_STATES = (1, 5, 9, 13)
+STOP_NS = 16.6
+
+TRANSIENT = """.control
+set num_threads=1
+save v(detp) v(detn) v(reading4) v(reading3) v(reading2) v(reading1) v(reading0)
+tran 1p {stop}n 0 1p
+let detector = v(detp) - v(detn)
+let code = 16*(v(reading4) gt 0.6) + 8*(v(reading3) gt 0.6) + 4*(v(reading2) gt 0.6) + 2*(v(reading1) gt 0.6) + (v(reading0) gt 0.6)
+wrdata {output} detector code
+.endc
+"""
+
+AC = """.control
+set num_threads=1
+ac lin 1 94e9 94e9
+let gain = v(outp) - v(outn)
+wrdata {output} gain
+.endc
+"""
+
+
+def compose(body, header, netlist, stdcells, params, control):
+    """A deck: the body's title, the corner's models and cells, the body, one analysis."""
+    if not PARAMS.search(body):
+        raise DataError(f"{BODY.name}: no '.param ref_setting= ac_run= state=' line")
+    title, rest = body.split("\n", 1)
+    rest = PARAMS.sub(params, rest).replace("$ROOT", str(ROOT))
+    rest = re.sub(r"^\.end\s*$", "", rest, flags=re.M)
+    return f"{title}\n.include {header}\n.include {netlist}\n.include {stdcells}\n{rest}\n{control}.end\n"
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "simulation(s) aborted" in result.stdout:
+        raise DataError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
+
+
+def main():
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    except KeyError as missing:
+        sys.exit(f"testmode: {missing} is not set")
+    body = BODY.read_text()
+
+    try:
+        for setting, value in SETTINGS.items():
+            params = f".param ref_setting={value} ac_run=0 state=0"
+            control = TRANSIENT.format(stop=STOP_NS, output=f"testmode_{setting}.dat")
+            simulate(folder, f"testmode_{setting}", compose(body, header, netlist, stdcells, params, control))
+        for k, state in enumerate(AC_STATES):
+            params = f".param ref_setting=0 ac_run=1 state={state}"
+            control = AC.format(output=f"testmode_ac_{k}.dat")
+            simulate(folder, f"testmode_ac_{k}", compose(body, header, netlist, stdcells, params, control))
+
+        result = recover.figures(folder, len(AC_STATES))
+    except DataError as error:
+        sys.exit(f"testmode: {error}")
+
+    recover.report(*result)
+
+
+if __name__ == "__main__":
+    main()
