@@ -16,6 +16,7 @@ from cupel.data import DataError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "testmode.sp"
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 PARAMS = re.compile(r"^\.param ref_setting=\S+ ac_run=\S+ state=\S+$", re.M)
 SETTINGS = {"off": 0, "i": 1, "q": 2}
 AC_STATES = (1, 5, 9, 13)
@@ -40,12 +41,24 @@ wrdata {output} gain
 """
 
 
+def inline(text):
+    """The project's own includes read in place, with $ROOT filled in, as signoff does for decks."""
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        match = INCLUDE.match(line)
+        if match and pathlib.Path(match.group(1)).is_relative_to(ROOT):
+            lines.append(inline(pathlib.Path(match.group(1)).read_text()))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def compose(body, header, netlist, stdcells, params, control):
     """A deck: the body's title, the corner's models and cells, the body, one analysis."""
     if not PARAMS.search(body):
         raise DataError(f"{BODY.name}: no '.param ref_setting= ac_run= state=' line")
     title, rest = body.split("\n", 1)
-    rest = PARAMS.sub(params, rest).replace("$ROOT", str(ROOT))
+    rest = inline(PARAMS.sub(params, rest))
     rest = re.sub(r"^\.end\s*$", "", rest, flags=re.M)
     return f"{title}\n.include {header}\n.include {netlist}\n.include {stdcells}\n{rest}\n{control}.end\n"
 

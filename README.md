@@ -39,7 +39,7 @@ signed off, and while `signoff/pending` holds a row the verdict is at best
 | noise figure at 94 GHz, state mean | at most 11 dB | 8.68 dB | slow_hot, sample 1 (typical 4.87) |
 | test-mode phases against AC, four states | within 6 deg rms | TESTMODE_RESULT | |
 | supply power, detector off | at most 100 mW | 51.6 mW | typical, from the function transient |
-| function, 16 states in transient | 16 | 16 at typical; FUNCTION_CORNERS | |
+| function, 16 states in transient | 16 | 14, missed | fast_cold (16 at typical, slow_hot, slow_cold) |
 | LNA stability, least mu, 1 to 300 GHz | at least 1 | 1.052 | fast_cold |
 | model against transistors | within 1.5 deg | not built yet | |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus |
@@ -85,3 +85,30 @@ were sized from. `.ci/run` installs what the tests need and runs `make check`.
 | `tests/` | pytest and Icarus tests, their cases and the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures and plots |
+
+## Benches
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| `states` | one instance stepped through the 16 states, AC from 90 to 100 GHz in 1 GHz steps | `rms_phase_deg`, `rms_gain_db`, `mean_gain_db`, `s11_db` |
+| `noise` | .noise at 94 GHz for each state, 290 K source, noiseless load | `nf_db` and each block's share |
+| `function` | 34.5 ns transient of the whole circuit with the control logic in Icarus stepping all 16 states | `states_ok`, `power_mw` |
+| `testmode` | three 16.6 ns transients (reference off, I, Q) with the sequencer in quadrants mode, and AC of the same four states | `phase_rms_deg`, `zero_drift_pct` |
+| `drive` | eight input levels, each its own 3 ns transient, and one level again at 6 ns | `p1db_dbm`, `length_check_db` |
+| `stability` | LNA two-port from 1 to 300 GHz, and the interstage reflection product | `mu_min`, `interstage_encirclements` |
+| `dc` | operating points with the detector off and on for each reference | `vce_max_v`, `vbe_reverse_max_v`, `vm_vcb_min_v` |
+| `gtable`, `iqgen`, `levelshift`, `lna`, `detector`, `ctrl` | block benches | printed, some with project rows |
+| `logic` | Icarus self-checking bench and reset test of `cupel_ctrl` | `failures`, `reset_unknowns` |
+
+The transient benches take 1 ps steps and a reltol of 3e-3. Both shift the
+absolute phase of the 94 GHz output but move the phase between two states by
+less than half a degree, and every transient figure is relative. The test-mode
+bench is a command (`cupel/testmode.py`) rather than a plain deck, because
+d_cosim cannot restart Icarus for a second analysis in one ngspice session. It
+runs each transient and each AC point as its own ngspice run of the same netlist
+and seed.
+
+## Run time
+
+One function run at slow_cold took 10.8 minutes of wall clock on this machine
+with four other simulations running beside it. CI_RUNTIME
