@@ -248,3 +248,16 @@ The reading index reads 0 for a moment at the start of a transient, before the
 logic's outputs settle, and the first recovery took that as the zero-code
 reading. A 0 now counts only after the idle code 31 has been seen, and the
 index in the middle of every period must match its period's number.
+
+Detector in the whole circuit
+-----------------------------
+
+In its block bench the detector has 0.03 mV of offset and follows the square
+law to 0.1 percent at 10 mV. In the whole circuit at typical it reads 9.8 mV
+at the operating point and about 58 mV during the zero-code reading with the
+reference off, once the -36 dBm input is running. With the reference on, the
+zero-code reading falls by 7.8 mV (I) and 8.8 mV (Q) instead of rising by the
+reference's own power, so the test-mode recovery cannot normalise and the
+bench gives no figure. The readings also move by a few percent within the last
+0.6 ns of a period. The cause is not found yet. This stays open on the pending
+list.

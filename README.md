@@ -21,25 +21,24 @@ DC, and one SystemVerilog block decodes the state and sequences that test mode.
 
 ## Results
 
-Every figure below is from `signoff sim signoff/cupel.toml BENCH --corner C`
-runs of the schematic (every block as transistors, wire loads estimated with
-`cparasitic`), at the four locked corners with the mismatch samples that each
-row asks for, and is the worst over corners and samples unless a corner is
-named. Nothing here is extracted yet, because the core is not drawn. The
-closing `signoff run` of CI prints the same rows. Only a `SIGNOFF PASS` is
-signed off, and while `signoff/pending` holds a row the verdict is at best
-`SIGNOFF OPEN`.
+Every figure below is from the closing `signoff run signoff/cupel.toml` of
+`.ci/run` on a clean clone of commit 9dbb00a. All of them are from the
+schematic (every block as transistors, wire loads estimated with `cparasitic`),
+at the four locked corners with the mismatch samples that each row asks for,
+and each is the worst over corners and samples. Nothing is extracted yet,
+because the core is not drawn. Only a `SIGNOFF PASS` is signed off, and while
+`signoff/pending` holds a row the verdict is at best `SIGNOFF OPEN`.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| rms phase error, 90 to 100 GHz | at most 8 deg | 8.26 deg, missed | fast_cold, sample 2 (typical 3.45) |
+| rms phase error, 90 to 100 GHz | at most 8 deg | 8.26 deg, missed | fast_cold, sample 2 (2.2 deg at typical) |
 | rms gain error, 90 to 100 GHz | at most 1.2 dB | 0.65 dB | slow_cold, sample 5 |
-| mean gain at 94 GHz | at least 0 dB | 7.3 dB | slow_hot, sample 1 (typical 20.0) |
+| mean gain at 94 GHz | at least 0 dB | 7.3 dB | slow_hot, sample 1 (up to 30.7 dB at fast_cold) |
 | input S11, 90 to 100 GHz | at most -6 dB | -8.4 dB | slow_cold, sample 5 |
-| noise figure at 94 GHz, state mean | at most 11 dB | 8.68 dB | slow_hot, sample 1 (typical 4.87) |
-| test-mode phases against AC, four states | within 6 deg rms | TESTMODE_RESULT | |
-| supply power, detector off | at most 100 mW | 51.6 mW | typical, from the function transient |
-| function, 16 states in transient | 16 | 14, missed | fast_cold (16 at typical, slow_hot, slow_cold) |
+| noise figure at 94 GHz, state mean | at most 11 dB | 8.68 dB | slow_hot, sample 1 |
+| test-mode phases against AC, four states | within 6 deg rms | no figure, the recovery fails | every corner (see `doc/failures.rst`) |
+| supply power, detector off | at most 100 mW | 51.7 mW | typical, from the function transient |
+| function, 16 states in transient | 16 | 16 | every corner |
 | LNA stability, least mu, 1 to 300 GHz | at least 1 | 1.052 | fast_cold |
 | model against transistors | within 1.5 deg | not built yet | |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus |
@@ -50,11 +49,11 @@ signed off, and while `signoff/pending` holds a row the verdict is at best
 The project adds its own rows. The largest HBT Vce is 1.33 V (limit 1.5 V,
 fast_cold) with the detector off and on for each reference, no HBT is reverse
 biased, the LNA's interstage reflection product does not encircle 1 at any
-corner, and one drive level repeated at twice the run length moves by 0.008 dB
+corner, and one drive level repeated at twice the run length moves by 0.009 dB
 (limit 0.2 dB). The level shifter misses its 0.5 ns with 0.85 ns at slow_hot.
 The I/Q network alone meets its 3 degree target at typical (1.8 degrees) but
 not at the other corners (8.6 degrees at slow_cold), and it is the first
-suspect for the fast_cold phase miss. Both stay on the pending list.
+suspect for the fast_cold phase miss. The misses stay on the pending list.
 
 ## Running it
 
@@ -111,4 +110,7 @@ and seed.
 ## Run time
 
 One function run at slow_cold took 10.8 minutes of wall clock on this machine
-with four other simulations running beside it. CI_RUNTIME
+with four other simulations running beside it. The whole `.ci/run` of commit
+9dbb00a took 50 minutes of wall clock and 320 CPU minutes on 8 cores, most of
+it in the twelve test-mode runs (three transients each) and the four function
+runs. That is over the 30-minute aim and inside the 120-minute limit.
