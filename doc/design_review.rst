@@ -87,7 +87,9 @@ that now covers it. A second reading of the plan added case S1.
      - minor
      - Circuit faults aim at the states or noise rows. One function run at
        slow_cold is timed and the table rescaled from it.
-     - CI wall clock and the timed function run, recorded in the README.
+     - CI wall clock and the timed function run, recorded in the README
+       (50 minutes for the whole CI run, 10.8 minutes for one function run at
+       slow_cold). Exists.
    * - S1
      - The LNA's outer mu can pass while its interstage oscillates, because
        the two cascodes isolate the interstage node from both ports.
