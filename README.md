@@ -96,7 +96,8 @@ were sized from. `.ci/run` installs what the tests need and runs `make check`.
 | `drive` | eight input levels, each its own 3 ns transient, and one level again at 6 ns | `p1db_dbm`, `length_check_db` |
 | `stability` | LNA two-port from 1 to 300 GHz, and the interstage reflection product | `mu_min`, `interstage_encirclements` |
 | `dc` | operating points with the detector off and on for each reference | `vce_max_v`, `vbe_reverse_max_v`, `vm_vcb_min_v` |
-| `gtable`, `iqgen`, `levelshift`, `lna`, `detector`, `ctrl` | block benches | printed, some with project rows |
+| `gtable`, `iqgen`, `levelshift` | block benches that project rows use, so CI runs them | code-table ratios, quadrature, shifter delay |
+| `lna`, `detector`, `ctrl` | block benches for design work, which `signoff run` skips because no row uses them | printed by `signoff sim` |
 | `logic` | Icarus self-checking bench and reset test of `cupel_ctrl` | `failures`, `reset_unknowns` |
 
 The transient benches take 1 ps steps and a reltol of 3e-3. Both shift the
