@@ -87,19 +87,6 @@ xcvb vbias gnd cap_cmim w=25u l=25u
 
 * The quad bases show about -25 ohm in common mode below 10 GHz (capacitive emitter
 * nodes). This resistor keeps the centre-tap loop lossy; base current drops under 1 mV on it.
-xrdamp vbias vb gnd rppd w=2u l=0.15u
-
-* wire loads
-xcwip ip gnd cparasitic c=4f
-xcwin in gnd cparasitic c=4f
-xcwqp qp gnd cparasitic c=4f
-xcwqn qn gnd cparasitic c=4f
-xcwoutp outp gnd cparasitic c=10f
-xcwoutn outn gnd cparasitic c=10f
-xcweia eia gnd cparasitic c=4f
-xcweib eib gnd cparasitic c=4f
-xcweid eid gnd cparasitic c=4f
-xcweqa eqa gnd cparasitic c=4f
-xcweqb eqb gnd cparasitic c=4f
-xcweqd eqd gnd cparasitic c=4f
+* 3.67 um x 0.5 um is the kit's shortest drawable rppd with the 54.4 ohm of 2 um x 0.15 um.
+xrdamp vbias vb gnd rppd w=3.67u l=0.5u
 .ends vmcore

@@ -5,7 +5,6 @@
 * W sets about 0.12 V at 5 mA with the gate at vcc and the source near 0.9 V
 xsa ea negb sig gnd sg13_hv_nmos w=200u l=0.45u ng=20
 xsb eb neg sig gnd sg13_hv_nmos w=200u l=0.45u ng=20
-xcwsig sig gnd cparasitic c=8f
 
 * bit switches, W in proportion to the bit current
 xs2 sig mag2 n2 gnd sg13_hv_nmos w={25u*wgt2} l=0.45u ng={max(1, floor(wgt2*2.5+0.5))}
