@@ -12,6 +12,14 @@ rsp sp inp 50
 rsn sn inn 50
 xiq inp inn ip in qp qn 0 iqgen
 
+* Detector reference cells, stood in by their tap capacitance. The bench runs
+* without them and with 13 fF on each tap, which brackets both det_en levels.
+.param cdet=0
+xdetip ip 0 cparasitic c={cdet}
+xdetin in 0 cparasitic c={cdet}
+xdetqp qp 0 cparasitic c={cdet}
+xdetqn qn 0 cparasitic c={cdet}
+
 * modulator at I = +5, Q = +5, output coils and 100 ohm load
 .param ci2=1 ci1=0 ci0=1 cin=0 cq2=1 cq1=0 cq0=1 cqn=0
 vi2 i2 0 {ci2*vdd}
@@ -37,25 +45,47 @@ rload outp outn 100
 
 .control
 set num_threads=1
+
+* without the detector cells
 ac lin 21 90e9 100e9
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let ratio = vq / vi
 let err = 180/pi * ph(ratio) - 90
 let imb = db(ratio)
-let abserr = abs(err)
-let absimb = abs(imb)
-let worst_err = vecmax(abserr)
-let worst_imb = vecmax(absimb)
 let gain_i = db(vi)
-meas ac err94 find err at=94e9
-meas ac imb94 find imb at=94e9
-meas ac gi94 find gain_i at=94e9
+let err_off = vecmax(abs(err))
+let imb_off = vecmax(abs(imb))
+meas ac err94_off find err at=94e9
+meas ac gi94_off find gain_i at=94e9
 print err imb gain_i
+set bare = $curplot
+
+* with 13 fF on each tap
+alterparam cdet=13f
+reset
+ac lin 21 90e9 100e9
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+let ratio = vq / vi
+let err = 180/pi * ph(ratio) - 90
+let imb = db(ratio)
+let gain_i = db(vi)
+let err_on = vecmax(abs(err))
+let imb_on = vecmax(abs(imb))
+meas ac err94_on find err at=94e9
+meas ac gi94_on find gain_i at=94e9
+print err imb gain_i
+
+let worst_err = max({$bare}.err_off, err_on)
+let worst_imb = max({$bare}.imb_off, imb_on)
+let err_off_v = {$bare}.err_off
+let imb_off_v = {$bare}.imb_off
 echo "iq_phase_err_deg = $&worst_err"
 echo "iq_imbalance_db = $&worst_imb"
-echo "iq_phase_err_94_deg = $&err94"
-echo "iq_imbalance_94_db = $&imb94"
-echo "iq_node_gain_94_db = $&gi94"
+echo "iq_phase_err_bare_deg = $&err_off_v"
+echo "iq_imbalance_bare_db = $&imb_off_v"
+echo "iq_phase_err_det_deg = $&err_on"
+echo "iq_imbalance_det_db = $&imb_on"
 .endc
 .end

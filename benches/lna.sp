@@ -1,15 +1,33 @@
 LNA and balun at 94 GHz: gain, S11, noise figure, supply current and Vce
 
 vcc vcc 0 dc {vdd}
-ibias ib 0 dc 100u
 
+* copy 1: LNA and balun into 50 ohm differential, PTAT bias as from the chip
 * The source resistor is noiseless and its 290 K noise is added by hand below.
+bbias ib 0 i = 100u*(temper + 273.15)/300.15
 vs src 0 dc 0 ac 1
 rs src rfin 50 noisy=0
 xlna rfin out ib vcc 0 lna
 xbalun out vcc s1 s2 ct balun
 vct ct 0 dc {vdd-0.4}
-rl s1 s2 50
+rl s1 s2 50 noisy=0
+
+* copy 2: the same into the I/Q network and the modulator at I = +5, Q = +5,
+* biased through the modulator's own mirror and base bias as in the whole circuit
+biref vcc iref i = 100u*(temper + 273.15)/300.15
+vs2 src2 0 dc 0 ac 1
+rs2 src2 rfin2 50
+xlna2 rfin2 out2 ib_lna2 vcc 0 lna
+xbalun2 out2 vcc t1 t2 vb balun
+vsense1 t1 inp dc 0
+vsense2 t2 inn dc 0
+xiq inp inn ip in qp qn 0 iqgen
+vdet det 0 1.2
+vhi hi 0 {vdd}
+xvm ip in qp qn outp outn vb iref ib_lna2 det hi 0 hi 0 hi 0 hi 0 0 hi 0 hi 0 hi 0 hi vcc 0 vmcore
+xcp outp vcc coil l=60p
+xcn outn vcc coil l=60p
+rload outp outn 100
 
 * poly resistor noise check against an ideal resistor
 ichk 0 nchk dc 0 ac 1
@@ -32,7 +50,10 @@ let vce_qr2 = v(xlna.ref2) - v(xlna.xbias.er2)
 let vce_qd1 = v(xlna.xbias.cas) - v(xlna.xbias.dm)
 let vce_qd2 = v(xlna.xbias.dm) - v(xlna.xbias.db)
 let vce_max = max(vce_q1, max(vce_q2, max(vce_q3, vce_q4)))
-echo "isupply_ma = $&isupply_ma"
+let ic_stage1_ma = -i(l.xlna.xstage1.xlc1.l1)*1e3
+let ic_stage2_ma = -i(l.xbalun.lp)*1e3
+echo "ic_stage1_ma = $&ic_stage1_ma"
+echo "ic_stage2_ma = $&ic_stage2_ma"
 echo "vce_q1 = $&vce_q1"
 echo "vce_q2 = $&vce_q2"
 echo "vce_q3 = $&vce_q3"
@@ -43,25 +64,35 @@ echo "vce_qd1 = $&vce_qd1"
 echo "vce_qd2 = $&vce_qd2"
 echo "vce_max = $&vce_max"
 
-* S11 over the band
+* S11 over the band, in front of the 50 ohm load and in the circuit
 ac lin 21 90e9 100e9
 let s11_db = db(2*v(rfin) - 1)
 let s11_max_db = vecmax(s11_db)
+let s11_circuit_db = db(2*v(rfin2) - 1)
+let s11_circuit_max_db = vecmax(s11_circuit_db)
 echo "s11_max_db = $&s11_max_db"
+echo "s11_circuit_max_db = $&s11_circuit_max_db"
 
-* gain into the 50 ohm differential load, transducer
-ac lin 1 94e9 94e9
-let gain = 2*v(s1,s2)
-let gain_db = db(gain)
-let h = mag(v(s1,s2))
-let s11_94_db = db(2*v(rfin) - 1)
-echo "gain_db = $&gain_db"
-echo "s11_94_db = $&s11_94_db"
+* transducer gain, into 50 ohm and into the I/Q network, whose input power is
+* read from both secondary leads
+let pnet1 = real(v(inp))*real(i(vsense1)) + imag(v(inp))*imag(i(vsense1))
+let pnet = pnet1 + real(v(inn))*real(i(vsense2)) + imag(v(inn))*imag(i(vsense2))
+let gain_circuit = db(sqrt(200*pnet))
+let gain_50 = db(2*v(s1,s2))
+let node_gain = db(v(ip,in))
+meas ac gain_db find gain_circuit at=94e9
+meas ac gain_50_db find gain_50 at=94e9
+meas ac gain_circuit_90_db find gain_circuit at=90e9
+meas ac gain_circuit_100_db find gain_circuit at=100e9
+meas ac iq_node_gain_db find node_gain at=94e9
 set gainplot = $curplot
 
-* noise figure at 94 GHz, 290 K source
+* noise figure at 94 GHz into the noiseless 50 ohm load, 290 K source
+ac lin 1 94e9 94e9
+let h = mag(v(s1,s2))
+set hplot = $curplot
 noise v(s1,s2) vs lin 1 94e9 94e9
-let source_noise = 4*1.380649e-23*290*50*{$gainplot}.h^2
+let source_noise = 4*1.380649e-23*290*50*{$hplot}.h^2
 let nf_db = 10*log10(1 + onoise_spectrum^2/source_noise)
 echo "nf_db = $&nf_db"
 

@@ -3,7 +3,8 @@ LNA stability: mu from 1 to 300 GHz and a Nyquist test at the interstage
 vcc vcc 0 dc {vdd}
 
 * two-port: LNA and balun between 50 ohm ports, 50 ohm differential at the secondary
-ibias ib 0 dc 100u
+* Both copies take the chip's PTAT bias, 100 uA at 27 C, as in the whole circuit.
+bbias ib 0 i = 100u*(temper + 273.15)/300.15
 vs1 src1 0 dc 0 ac 1
 rs1 src1 rfin 50
 xlna rfin out ib vcc 0 lna
@@ -14,7 +15,7 @@ vs2 p2 s2 dc 0 ac 0
 
 * The same LNA from its parts, with the interstage node broken by a probe source.
 * Both ports stay terminated. This copy shares only vcc and ground with the one above.
-ibiasb ibb 0 dc 100u
+bbiasb ibb 0 i = 100u*(temper + 273.15)/300.15
 rsb rfinb 0 50
 xbias ibb cas1 cas2 ref1 ref2 vcc 0 lna_bias
 xstage1 rfinb c1a ref1 cas1 vcc 0 lna_stage1

@@ -1,41 +1,49 @@
-* Lumped quadrature all-pass I/Q network, 75 ohm, centred at 94 GHz
+* Two-section RC polyphase quadrature network, driven differentially
 .subckt iqgen inp inn ip in qp qn gnd
 
-* Each output node sees Ya from its own input side and Yb from the other side.
-* I: Ya = Ga || L, Yb = Gb || C.  Q: Ya = Ga || C, Yb = Gb || L.
-* Ga = 0.854 G, Gb = 0.146 G and |B| = 0.354 G with G = 1/75 ohm. Both I and Q nodes then
-* have the same Ya + Yb at every frequency, so any load that is equal on the I and Q nodes
-* (the constant-current modulator bases) cancels from the I/Q ratio, and so do its
-* corner and band shifts. The coil loss (about G/240) is taken out of the resistor that
-* sits beside it.
+* The 0 and 90 degree inputs are tied to inp, the 180 and 270 degree inputs to inn.
+* With that drive I and Q stay equal in amplitude at every frequency, and the
+* quadrature error is 2 atan of the product of (1 - w R C)/(1 + w R C) over the two
+* sections. It depends on the two RC products alone. Loads that are equal on the
+* four taps (modulator bases, detector cells, shunt coils) drop out of it, and a
+* common shift of R or C only slides the error curve along frequency. The poles sit
+* at 111.5 and 78.4 GHz, which spreads the error evenly over 90 to 100 GHz with RC
+* moving from 0.83 to 1.19 times nominal (fast_cold to slow corners).
 
-* I outputs, -45 degrees
-xraip inp ip gnd rppd w=4u l=1.15u
-xlaip inp ip coil l=356p
-xrbip inn ip gnd rppd w=1u l=1.72u
-xcbip inn ip cap_cmim w=2.26u l=2.26u
-xrain inn in gnd rppd w=4u l=1.15u
-xlain inn in coil l=356p
-xrbin inp in gnd rppd w=1u l=1.72u
-xcbin inp in cap_cmim w=2.26u l=2.26u
+* section 1, 50 ohm and 28.6 fF (111.5 GHz)
+xr1a m0 inp gnd rppd w=8u l=1.27u
+xc1a m0 inn cap_cmim w=4.31u l=4.31u
+xr1b m1 inp gnd rppd w=8u l=1.27u
+xc1b m1 inp cap_cmim w=4.31u l=4.31u
+xr1c m2 inn gnd rppd w=8u l=1.27u
+xc1c m2 inp cap_cmim w=4.31u l=4.31u
+xr1d m3 inn gnd rppd w=8u l=1.27u
+xc1d m3 inn cap_cmim w=4.31u l=4.31u
 
-* Q outputs, +45 degrees
-xraqp inp qp gnd rppd w=4u l=1.11u
-xcaqp inp qp cap_cmim w=2.26u l=2.26u
-xrbqp inn qp gnd rppd w=1u l=2.22u
-xlbqp inn qp coil l=356p
-xraqn inn qn gnd rppd w=4u l=1.11u
-xcaqn inn qn cap_cmim w=2.26u l=2.26u
-xrbqn inp qn gnd rppd w=1u l=2.22u
-xlbqn inp qn coil l=356p
+* section 2, 77 ohm and 26.4 fF (78.4 GHz)
+xr2a ip m0 gnd rppd w=8u l=2.1u
+xc2a ip m3 cap_cmim w=4.14u l=4.14u
+xr2b qp m1 gnd rppd w=8u l=2.1u
+xc2b qp m0 cap_cmim w=4.14u l=4.14u
+xr2c in m2 gnd rppd w=8u l=2.1u
+xc2c in m1 cap_cmim w=4.14u l=4.14u
+xr2d qn m3 gnd rppd w=8u l=2.1u
+xc2d qn m2 cap_cmim w=4.14u l=4.14u
 
-* shunt coils tune out the quad base capacitance (about 65 fF a node)
-xlshi ip in coil l=88p
-xlshq qp qn coil l=88p
+* Shunt coils across opposite phases tune out the node capacitance. They load all
+* four phases alike, so they set the gain and leave the quadrature alone.
+xlm02 m0 m2 coil l=80p
+xlm13 m1 m3 coil l=80p
+xlshi ip in coil l=50p
+xlshq qp qn coil l=50p
 
 * wire loads
 xcwinp inp gnd cparasitic c=4f
 xcwinn inn gnd cparasitic c=4f
+xcwm0 m0 gnd cparasitic c=2f
+xcwm1 m1 gnd cparasitic c=2f
+xcwm2 m2 gnd cparasitic c=2f
+xcwm3 m3 gnd cparasitic c=2f
 xcwip ip gnd cparasitic c=3f
 xcwin in gnd cparasitic c=3f
 xcwqp qp gnd cparasitic c=3f

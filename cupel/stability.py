@@ -72,7 +72,7 @@ def complex_column(data, name):
 
 
 def mu(s11, s12, s21, s22):
-    """Edwards-Sinsky source-side mu at one frequency."""
+    """Edwards-Sinsky mu at one frequency, the distance to the unstable region of the load plane."""
     delta = s11 * s22 - s12 * s21
     return (1 - abs(s11) ** 2) / (abs(s22 - delta * s11.conjugate()) + abs(s12 * s21))
 
@@ -124,11 +124,12 @@ def figures(folder):
     sparams = read_table(folder / SPARAMS_FILE, SPARAMS_COLUMNS)
     loop_data = read_table(folder / LOOP_FILE, LOOP_COLUMNS, MIN_LOOP_ROWS)
     loop = loop_product(loop_data)
-    least, _ = mu_min(sparams)
+    least, where = mu_min(sparams)
     return {
         "mu_min": least,
         "interstage_encirclements": abs(encirclements(loop)),
         "interstage_margin": margin(loop),
+        "mu_min_ghz": where / 1e9,
     }
 
 

@@ -84,13 +84,21 @@ def test_coarse_sweep_is_refused():
 
 # whole post script
 
-def test_main_prints_three_figures(tmp_path, capsys):
+def test_main_prints_four_figures(tmp_path, capsys):
     folder = bench_folder(tmp_path, "mu_low_first", "loop_clockwise")
     assert stability.main([str(folder)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "mu_min = 1.11111"
     assert lines[1] == "interstage_encirclements = 2"
     assert lines[2] == "interstage_margin = 0.5"
+    assert lines[3] == "mu_min_ghz = 1"
+
+
+@pytest.mark.parametrize("name, ghz", [("mu_low_last", "2"), ("mu_low_first", "1")])
+def test_main_prints_where_mu_is_least(tmp_path, capsys, name, ghz):
+    folder = bench_folder(tmp_path, name, "loop_near_start")
+    assert stability.main([str(folder)]) == 0
+    assert f"mu_min_ghz = {ghz}" in capsys.readouterr().out.splitlines()
 
 
 def test_counterclockwise_fails_the_same_way(tmp_path, capsys):
