@@ -2,6 +2,7 @@ I/Q network and vector-modulator core over 16 states, 94 GHz
 
 vcc vcc 0 {vdd}
 iref vcc iref 100u
+.nodeset v(iref)=0.9
 vlna lna 0 1.2
 vdet det 0 1.2
 

@@ -2,6 +2,7 @@ iqgen with the modulator load, 90 to 100 GHz
 
 vcc vcc 0 {vdd}
 iref vcc iref 100u
+.nodeset v(iref)=0.9
 vlna lna 0 1.2
 vdet det 0 1.2
 

@@ -15,6 +15,7 @@ rl s1 s2 50 noisy=0
 * copy 2: the same into the I/Q network and the modulator at I = +5, Q = +5,
 * biased through the modulator's own mirror and base bias as in the whole circuit
 biref vcc iref i = 100u*(temper + 273.15)/300.15
+.nodeset v(iref)=0.9
 vs2 src2 0 dc 0 ac 1
 rs2 src2 rfin2 50
 xlna2 rfin2 out2 ib_lna2 vcc 0 lna

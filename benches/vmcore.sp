@@ -4,6 +4,7 @@ Vector-modulator core alone: S21 of the 16 states from 90 to 100 GHz with ideal 
 
 vcc vcc 0 {vdd}
 biref vcc iref i = 100u*(temper + 273.15)/300.15
+.nodeset v(iref)=0.9
 vlna lna 0 1.2
 vdet det 0 1.2
 

@@ -1,29 +1,38 @@
 * vddd to vcc level shifter for the DAC switch gates
 .subckt levelshift in out outb vddd vcc gnd
 
-* thin-oxide drive for the latch pull-downs
-* Kit inverters give both phases with 1.2 V edges, because an hv inverter on vddd
-* has almost no pull-up at 1.08 V and -40 C.
-xinb inb in vddd gnd sg13g2_inv_16
-xind ind inb vddd gnd sg13g2_inv_16
+* input inverter
+* Its NMOS is also the outb pull-down under xc1, so xni sinks the latch current.
+xpi inb in vddd vddd sg13_lv_pmos w=24u l=0.13u ng=3
+xni inb in gnd gnd sg13_lv_nmos w=40u l=0.13u ng=5
+
+* cascode gate, vcc less one PMOS Vgs (1.50 to 1.82 V over the corners and vcc)
+* A resistive divider here made the whole-circuit operating point fail. Gmin
+* stepping pulls a high-impedance vcas to ground, every latch then sits at its
+* symmetric point, and all of them flip together later in the stepping. The
+* diode holds vcas from the first step.
+xvd vcas vcas vcc vcc sg13_hv_pmos w=5u l=0.4u
+xrd vcas gnd gnd rhigh w=0.5u l=50u $ 148 kohm, 6 to 13 uA
+* holds vcas while the cascodes' Cgs pulls on it at each edge
+xcas vcas gnd cap_cmim w=30u l=30u $ 1.35 pF
+
+* pull-downs
+* xc1's source is inb, at vddd while in is low. With vcc at 2.625 V, vddd at
+* 1.08 V and fast devices at 85 C it leaks about 110 uA back into vddd. That
+* combination is in no corner, and it is under 2 uA in every one.
+xn2 outl inb gnd gnd sg13_lv_nmos w=64u l=0.13u ng=8
+xc1 pgb vcas inb gnd sg13_hv_nmos w=90u l=0.45u ng=9
+xc2 pga vcas outl gnd sg13_hv_nmos w=90u l=0.45u ng=9
+* holds outl when xn2 and xc2 are both off, at 1.23 V at most
+xbl outl gnd gnd rhigh w=0.5u l=50u $ 148 kohm
 
 * latch
-* The pull-downs see only 0.35 V of overdrive at slow_cold (about 30 uA/um),
-* so the pull-ups are kept near 1/12 of their width to let them win at vcc 2.625 V.
-xn1 xb ind gnd gnd sg13_hv_nmos w=60u l=0.45u ng=12
-xn2 x inb gnd gnd sg13_hv_nmos w=60u l=0.45u ng=12
-xp1 xb x vcc vcc sg13_hv_pmos w=5u l=0.4u ng=1
-xp2 x xb vcc vcc sg13_hv_pmos w=5u l=0.4u ng=1
-
-* predrivers, small to keep the latch nodes light
-xpa ya x vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1
-xna ya x gnd gnd sg13_hv_nmos w=5.5u l=0.45u ng=1
-xpb yb xb vcc vcc sg13_hv_pmos w=4u l=0.4u ng=1
-xnb yb xb gnd gnd sg13_hv_nmos w=5.5u l=0.45u ng=1
-
-* output drivers for the 200 um sign-switch gates
-xpo out ya vcc vcc sg13_hv_pmos w=24u l=0.4u ng=5
-xno out ya gnd gnd sg13_hv_nmos w=12u l=0.45u ng=2
-xpob outb yb vcc vcc sg13_hv_pmos w=24u l=0.4u ng=5
-xnob outb yb gnd gnd sg13_hv_nmos w=12u l=0.45u ng=2
+* Each pull-down reaches its output through about 350 ohm, and the opposite
+* pull-up's gate sits on the near end. The pull-down current drops that gate by
+* about 1 V at once, so the rising output starts with the falling one instead
+* of waiting for it.
+xrs_b outb pgb gnd rppd w=4u l=5.3u
+xrs_a out pga gnd rppd w=4u l=5.3u
+xp1 outb pga vcc vcc sg13_hv_pmos w=36u l=0.4u ng=4
+xp2 out pgb vcc vcc sg13_hv_pmos w=36u l=0.4u ng=4
 .ends levelshift

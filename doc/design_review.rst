@@ -99,3 +99,131 @@ that now covers it. A second reading of the plan added case S1.
        terminated.
      - Project row ``lna_interstage`` (``stability.interstage_encirclements``
        equal to 0). Exists.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as netlists and run as benches (the clean-clone
+CI run, the detector block bench, and the states, noise and function folders of
+that run). Its findings were taken into the second round of design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR10
+     - Test mode gave no figure. The coupler's 3 kohm loads put its pole near
+       2 GHz, so at 94 GHz it passed its tap at 0.23 on and 0.08 off, and in
+       the whole circuit the off reading (58 mV) exceeded what a reference
+       added. The grounded-emitter squarer also rectified common-mode RF.
+     - serious
+     - The reference path was rebuilt: reference cells built like a modulator
+       axis that sum into the output, and a squarer on outp - outn against a
+       common-mode replica.
+     - ``testmode`` row at every corner with three samples; ``detector``
+       bench prints the common-mode error, the square law at the level used,
+       the settling and the reference against the zero-code feedthrough.
+       @DR10@
+   * - DR11
+     - rms phase error 8.26 deg at fast_cold, because the network's 90 degrees
+       rested on coil models against MIM and rppd, which move apart with the
+       corners (8.6 deg of quadrature at slow_cold).
+     - serious
+     - A two-section RC polyphase network whose quadrature error is
+       2 atan of the product of (1 - w R C)/(1 + w R C) over its sections, so
+       only the two RC products enter, and any load equal on the four taps
+       drops out. Amplitude balance is exact.
+     - Project rows ``iq_quadrature`` (3 deg) and ``iq_balance`` (0.4 dB) at
+       every corner, with and without the reference cells' tap load;
+       ``states`` rows; ``make crossed``. Exists.
+   * - DR12
+     - Mean gain ran from 7.3 dB (slow_hot) to 30.7 dB (fast_cold), and mu
+       was 1.05 near 26 GHz at every corner.
+     - serious
+     - The LNA references now run at the amplifiers' current density with
+       scaled base and emitter resistance, each amplifier emitter has a
+       bypassed resistor, the output and interstage were retuned for a small
+       spread, and the balun secondary has a small series loss. mu was set by
+       the balun secondary's 1 ohm against the 50 ohm port, not by the
+       amplifier.
+     - Project rows ``lna_mu_margin`` (mu at least 1.15) and
+       ``mean_gain_spread`` (at most 6 dB above the typical value) at every
+       corner. Exists.
+   * - DR13
+     - The level shifter took 0.85 ns at slow_hot against 0.5 ns, and its 16
+       PSP devices, eleven times over, took most of each transient's CPU
+       time.
+     - minor
+     - @DR13@
+     - Project row ``levelshift_delay``; CI CPU minutes in the README.
+   * - DR14
+     - CI took 343 CPU minutes, about 170 minutes on a 2-core machine, over
+       CI's 120-minute limit.
+     - serious
+     - @DR14@
+     - CPU minutes and wall clock of the clean-clone CI run, in the README.
+
+Review of the revised reference path
+------------------------------------
+
+The revised reference path was checked by a reviewer who read the
+specification, the plan and the first circuit's detector, modulator, network and
+recovery code, with the kit's npn13G2 model card for numbers. Nothing was
+simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR15
+     - A single reference pair on the taps couples each tap into the output
+       through its Cbc and back, 3.7 to 6.7 deg rms in normal mode.
+     - serious
+     - Each reference cell is a modulator axis in small: pair A, crossed pair
+       B and a dump.
+     - ``states`` rows (detector off); @DR15@
+   * - DR16
+     - A leak common to every reading cancels from x and y but not from the
+       normaliser or the AC phase, up to 3.8 deg with the zero-code
+       feedthrough at 2.5 percent of a state.
+     - serious
+     - Crossed reference pairs, zero-code feedthrough held under 2 percent of a
+       state, and a test-mode error budget.
+     - ``testmode`` row; ``testmode.feedthrough_pct``. @DR16@
+   * - DR17
+     - The test-mode bench drove -36 dBm, about 53 mV peak at the output,
+       where a ln-cosh squarer costs 5.7 to 10.5 deg.
+     - serious
+     - The test-mode bench drives about -50 dBm.
+     - ``testmode`` row; ``detector`` bench square-law error. @DR17@
+   * - DR18
+     - Moving a reference tail from its dump to pair A shifts the output's DC
+       by about 3 mV, 50 times the reference's own reading.
+     - minor
+     - The squarer is AC-coupled.
+     - ``detector`` bench. @DR18@
+   * - DR19
+     - Test mode takes 4 to 6 mA more, and each reference HBT warms by about
+       16 K with a 5 ns time constant.
+     - minor
+     - The budget was corrected. det_en rises at least 20 ns before a
+       tester's sequence, as the benches' warm start already does.
+     - ``testmode.zero_drift_pct``. @DR19@
+   * - DR20
+     - The reference cells add about 13 fF to each tap and 12 to 17 fF to each
+       output, and the tap load differs between det_en levels.
+     - minor
+     - The network's quadrature does not depend on a load equal on the four
+       taps, and the iqgen bench runs with and without the reference cells'
+       load.
+     - ``iq_quadrature`` and ``iq_balance`` rows. Exists.
