@@ -29,7 +29,12 @@ vquadrants quadrants 0 {vddd}
 
 xlogic clk rst_n state3 state2 state1 state0 test_en quadrants
 + i_neg_logic i_mag2_logic i_mag1_logic i_mag0_logic q_neg_logic q_mag2_logic q_mag1_logic q_mag0_logic
-+ det_en done reading4 reading3 reading2 reading1 reading0 vddd 0 cupel_logic
++ det_en_logic done reading4 reading3 reading2 reading1 reading0 vddd 0 cupel_logic
+
+* The co-simulated outputs move only at the first time step, so det_en from the logic
+* is low at the operating point and the detector would start cold. The RTL's det_en
+* is test_en, so it is taken from test_en through a kit buffer instead.
+xbuf_det_en det_en test_en vddd 0 sg13g2_buf_4
 
 * zero in the transients; in the AC runs the logic output is low and these set the codes
 vi_mag2 i_mag2 i_mag2_logic {ac_run*vddd*bit_i_mag2(state)}
@@ -44,8 +49,9 @@ vq_neg q_neg q_neg_logic {ac_run*vddd*bit_q_neg(state)}
 vrefsel0 refsel0 0 {vddd*(ref_setting == 1)}
 vrefsel1 refsel1 0 {vddd*(ref_setting == 2)}
 
-* -36 dBm available at 94 GHz from 50 ohm, aiming at about 10 mV on the squarer bases
-vsource source 0 dc 0 ac 1 sin(0 10m 94e9)
+* 1.6 mV EMF from 50 ohm (-52 dBm) gives about 9 mV peak across the output at typical, and the
+* reference moves it by about a third either way
+vsource source 0 dc 0 ac 1 sin(0 1.6m 94e9)
 rsource source rfin 50
 rload outp outn 100
 

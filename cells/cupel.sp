@@ -15,11 +15,12 @@ xoutp outp vcc coil l=60p
 xoutn outn vcc coil l=60p
 
 * test-mode detector
-xdet outp outn ip in qp qn detp detn det_en_h det_en_hb sel_i_h sel_q_h ib_det vcc gnd detector
+xdet outp outn ip in qp qn detp detn det_en_b sel_i_h sel_i_hb sel_q_h sel_q_hb ib_det vcc gnd detector
 
-* reference select decode, 00 and 11 both off
+* reference select decode, 00 and 11 both off, and det_en's complement for the tail bias
 xdec_i sel_i refsel1 refsel0 vddd gnd sg13g2_nor2b_1
 xdec_q sel_q refsel0 refsel1 vddd gnd sg13g2_nor2b_1
+xdec_en det_en_b det_en vddd gnd sg13g2_inv_1
 
 * level shifters to vcc
 xls_i_mag2 i_mag2 i_mag2_h i_mag2_hb vddd vcc gnd levelshift
@@ -30,9 +31,8 @@ xls_q_mag2 q_mag2 q_mag2_h q_mag2_hb vddd vcc gnd levelshift
 xls_q_mag1 q_mag1 q_mag1_h q_mag1_hb vddd vcc gnd levelshift
 xls_q_mag0 q_mag0 q_mag0_h q_mag0_hb vddd vcc gnd levelshift
 xls_q_neg q_neg q_neg_h q_neg_hb vddd vcc gnd levelshift
-xls_det_en det_en det_en_h det_en_hb vddd vcc gnd levelshift
-xls_sel_i sel_i sel_i_h sel_i_hb vddd vcc gnd levelshift
-xls_sel_q sel_q sel_q_h sel_q_hb vddd vcc gnd levelshift
+xls_sel_i sel_i sel_i_h sel_i_hb vddd vcc gnd levelshift_static
+xls_sel_q sel_q sel_q_h sel_q_hb vddd vcc gnd levelshift_static
 
 * estimated wire loads
 xw_lna lna_out gnd cparasitic c=4f

@@ -1,82 +1,101 @@
-* detector: reference coupler, HBT squaring cells with cascodes, reference cells, RC filter
-.subckt detector outp outn ip in qp qn detp detn den denb seli selq ib vcc gnd
+* Test-mode detector: reference cells into the output, squarer with a common-mode replica, RC filter
+.subckt detector outp outn ip in qp qn detp detn det_enb seli selib selq selqb ib vcc gnd
 
-* bias from ib
-xmp_ib ib ib vcc vcc sg13_hv_pmos w=20u l=2u ng=4 $ 100 uA diode, 5 um fingers for the mirror ratios
-xmp_sq sq_sw ib vcc vcc sg13_hv_pmos w=10u l=2u ng=2 $ 50 uA into the squarer bias diode
-xmp_sq_en vbd denb sq_sw vcc sg13_hv_pmos w=10u l=0.5u ng=2 $ switch, wide for mirror headroom at 2.375 V
-xmp_sq_bleed vbd ib vcc vcc sg13_hv_pmos w=2u l=2u ng=1 $ 10 uA always on
-xmp_nb nbias ib vcc vcc sg13_hv_pmos w=4u l=2u ng=1 $ 20 uA into the NMOS bias diode
-xmn_nb nbias nbias gnd gnd sg13_hv_nmos w=2u l=2u ng=1 $ 20 uA unit of the coupler tails
+* reference tail bias from ib
+xmp_ib ib ib vcc vcc sg13_hv_pmos w=20u l=2u ng=4
+xmp_nb nb ib vcc vcc sg13_hv_pmos w=20u l=2u ng=4
+xmn_nb nb nb gnd gnd sg13_hv_nmos w=12.6u l=0.5u ng=2 $ 100 uA at gm/ID 8
+* With det_en low the 1.2 V complement pulls the tails' gates down, so both tails
+* are off and no node is left floating. It sinks the mirror's 100 uA meanwhile.
+xmn_off nb det_enb gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1
 
-* squarer bias diode: 60 uA with den high, 10 uA with den low
-xqd vbd vbd gnd gnd npn13G2 Nx=1 $ same size as each squarer HBT, 1:1 mirror
-xcd vbd gnd cap_cmim w=8u l=8u $ 96 fF, holds vbd against the 2f base current
+* I reference cell: pair A into the output, pair B crossed, dump into vcc
+* One Nx=1 instance a side keeps each tap near 13 fF. With the tail in the dump,
+* the Cbc of pairs A and B cancels at the output as it does in the modulator.
+xqria_p outp ip eria gnd npn13G2 Nx=1
+xqria_n outn in eria gnd npn13G2 Nx=1
+xqrib_p outn ip erib gnd npn13G2 Nx=1
+xqrib_n outp in erib gnd npn13G2 Nx=1
+xqrid_p vcc ip erid gnd npn13G2 Nx=1
+xqrid_n vcc in erid gnd npn13G2 Nx=1
+xmn_ti ti nb gnd gnd sg13_hv_nmos w=252u l=0.5u ng=20 $ 2 mA
+xmn_ti_a eria seli ti gnd sg13_hv_nmos w=100u l=0.45u ng=10 $ about 50 mV at 2 mA
+xmn_ti_d erid selib ti gnd sg13_hv_nmos w=100u l=0.45u ng=10
 
-* cascode bases on an always-on divider at 0.78 vcc
-* With den low the squarer takes 1.25 V and the cascode 1.33 V at 2.625 V and -40 C.
-xr_cas_top vcc vcas gnd rhigh w=0.5u l=14u $ 38 kohm
-xr_cas_bot vcas gnd gnd rhigh w=0.5u l=50u $ 136 kohm, 14 uA through the divider
-xc_cas vcas gnd cap_cmim w=10u l=10u $ 150 fF, AC ground for the cascode bases
+* Q reference cell
+xqrqa_p outp qp erqa gnd npn13G2 Nx=1
+xqrqa_n outn qn erqa gnd npn13G2 Nx=1
+xqrqb_p outn qp erqb gnd npn13G2 Nx=1
+xqrqb_n outp qn erqb gnd npn13G2 Nx=1
+xqrqd_p vcc qp erqd gnd npn13G2 Nx=1
+xqrqd_n vcc qn erqd gnd npn13G2 Nx=1
+xmn_tq tq nb gnd gnd sg13_hv_nmos w=252u l=0.5u ng=20
+xmn_tq_a erqa selq tq gnd sg13_hv_nmos w=100u l=0.45u ng=10
+xmn_tq_d erqd selqb tq gnd sg13_hv_nmos w=100u l=0.45u ng=10
 
-* reference coupler: I and Q pairs into one load
-xr_sum_p vcc sump gnd rppd w=0.5u l=5.6u $ 3 kohm, 0.33 V drop keeps the coupler Vce near 0.9 V
-xr_sum_n vcc sumn gnd rppd w=0.5u l=5.6u $ 3 kohm
-xqi_p sumn ip emi gnd npn13G2 Nx=1 $ smallest device, about 5 fF on each tap
-xqi_n sump in emi gnd npn13G2 Nx=1
-xqq_p sumn qp emq gnd npn13G2 Nx=1
-xqq_n sump qn emq gnd npn13G2 Nx=1
+* emitter bleeds, about 10 uA each
+xrb_ia eria gnd gnd rhigh w=0.5u l=48u
+xrb_ib erib gnd gnd rhigh w=0.5u l=48u
+xrb_id erid gnd gnd rhigh w=0.5u l=48u
+xrb_qa erqa gnd gnd rhigh w=0.5u l=48u
+xrb_qb erqb gnd gnd rhigh w=0.5u l=48u
+xrb_qd erqd gnd gnd rhigh w=0.5u l=48u
 
-* coupler tails: 200 uA when den and the select line are high, 20 uA bleed otherwise
-xmn_ti emi nbias ti_sel gnd sg13_hv_nmos w=28u l=2u ng=4 $ 14 x the bias diode
-xmn_ti_sel ti_sel seli ti_en gnd sg13_hv_nmos w=6u l=0.5u ng=1 $ switch at vcc gate drive
-xmn_ti_en ti_en den gnd gnd sg13_hv_nmos w=6u l=0.5u ng=1 $ switch
-xmn_bi emi nbias gnd gnd sg13_hv_nmos w=2u l=2u ng=1 $ 20 uA bleed, 10 uA per HBT
+* squarer bias, always on
+* The squarer's offset from pair mismatch is tens of mV and scales with its current.
+* The DAC switching moves the bias line behind ib for nanoseconds, which would move
+* that offset by more than a reference reading, so the squarer runs from vcc instead.
+* Each code change also steps the output's common mode by up to 15 mV, which the
+* coupling capacitors put onto vbd, so vbd has no capacitor of its own to recover on.
+xr_sq vcc vbd gnd rhigh w=0.5u l=15u $ 49 kohm, 35 uA
+xqd vbd vbd gnd gnd npn13G2 Nx=1
 
-xmn_tq emq nbias tq_sel gnd sg13_hv_nmos w=28u l=2u ng=4 $ as the I tail
-xmn_tq_sel tq_sel selq tq_en gnd sg13_hv_nmos w=6u l=0.5u ng=1
-xmn_tq_en tq_en den gnd gnd sg13_hv_nmos w=6u l=0.5u ng=1
-xmn_bq emq nbias gnd gnd sg13_hv_nmos w=2u l=2u ng=1
+* cascode bases at 0.72 vcc and 0.52 vcc
+* The lower cascodes hold the squarer's Vce between 0.37 and 0.52 V, so its own
+* heating stays small. The load drop follows rhigh against rppd and moves by about a
+* quarter between corners, so the upper cascodes take the supply's range.
+xr_cas_a vcc vcas2 gnd rhigh w=0.5u l=12.8u $ 35 kohm
+xr_cas_b vcas2 vcas gnd rhigh w=0.5u l=9.2u $ 25 kohm
+xr_cas_c vcas gnd gnd rhigh w=0.5u l=24u $ 65 kohm
+xc_cas vcas gnd cap_cmim w=8u l=8u
+xc_cas2 vcas2 gnd cap_cmim w=8u l=8u
 
-* summing at the squarer bases
-xc_out_p outp basep cap_cmim w=1.6u l=1.6u $ 4 fF, light load on the output
-xc_out_n outn basen cap_cmim w=1.6u l=1.6u
-xc_ref_p sump basep cap_cmim w=4u l=4u $ 25 fF, passes most of the coupler signal
-xc_ref_n sumn basen cap_cmim w=4u l=4u
-* Keep the base resistors low: the squarer base current rises with the signal, and its drop
-* across them settles with their time constant.
-xr_base_p vbd basep gnd rppd w=0.5u l=3.6u $ 2 kohm, 70 ps with the coupling capacitors
-xr_base_n vbd basen gnd rppd w=0.5u l=3.6u $ 2 kohm
+* AC coupling
+* The replica's joined bases sit between two equal capacitors, so they see only the
+* output's common mode, divided as at the squarer bases, and its square cancels.
+xcc_p outp sqp cap_cmim w=1.6u l=1.6u $ 4 fF
+xcc_n outn sqn cap_cmim w=1.6u l=1.6u
+xcc_rp outp sqr cap_cmim w=1.6u l=1.6u
+xcc_rn outn sqr cap_cmim w=1.6u l=1.6u
+xr_bp vbd sqp gnd rppd w=0.5u l=3.6u $ 2 kohm
+xr_bn vbd sqn gnd rppd w=0.5u l=3.6u
+xr_brp vbd sqr gnd rppd w=0.5u l=3.6u
+xr_brn vbd sqr gnd rppd w=0.5u l=3.6u
 
-* squaring cell; emitters grounded so the rectified current is not degenerated
-xqs_p sq_cp basep gnd gnd npn13G2 Nx=1 $ 60 uA, 60 uW at Vce 1 V
-xqs_n sq_cn basen gnd gnd npn13G2 Nx=1 $ 60 uA
-xqc_sp loadn vcas sq_cp gnd npn13G2 Nx=1 $ cascode, 70 uW at typical
-xqc_sn loadn vcas sq_cn gnd npn13G2 Nx=1 $ cascode
+* squaring pair and replica
+xqs_p sqm sqp gnd gnd npn13G2 Nx=1 $ 35 uA, mirrors xqd
+xqs_n sqm sqn gnd gnd npn13G2 Nx=1
+xqs_rp sqrc sqr gnd gnd npn13G2 Nx=1
+xqs_rn sqrc sqr gnd gnd npn13G2 Nx=1
+xqc_m casm vcas sqm gnd npn13G2 Nx=1
+xqc_r casr vcas sqrc gnd npn13G2 Nx=1
+xqc2_m loadn vcas2 casm gnd npn13G2 Nx=1
+xqc2_r loadp vcas2 casr gnd npn13G2 Nx=1
 
-* reference cell: same bias, no signal
-xr_base_r vbd baser gnd rppd w=0.5u l=1.7u $ 1 kohm, the same drop for two base currents
-xc_base_r baser gnd cap_cmim w=4u l=4u $ 25 fF, as the coupling capacitor
-xqr_p rf_cp baser gnd gnd npn13G2 Nx=1
-xqr_n rf_cn baser gnd gnd npn13G2 Nx=1
-xqc_rp loadp vcas rf_cp gnd npn13G2 Nx=1
-xqc_rn loadp vcas rf_cn gnd npn13G2 Nx=1
-
-* loads and RC filter, tau about 80 ps in all
-xr_load_p vcc loadp gnd rppd w=0.5u l=4.6u $ 2.46 kohm, 0.3 V drop at 120 uA
-xr_load_n vcc loadn gnd rppd w=0.5u l=4.6u $ 2.46 kohm
+* loads and RC filter, tau about 60 ps from the load and its node
+xr_load_p vcc loadp gnd rppd w=0.5u l=19.5u $ 10 kohm
+xr_load_n vcc loadn gnd rppd w=0.5u l=19.5u
 xr_filt_p loadp detp gnd rppd w=0.5u l=1.8u $ 1 kohm
-xr_filt_n loadn detn gnd rppd w=0.5u l=1.8u $ 1 kohm
-xc_filt_p detp gnd cap_cmim w=2.8u l=2.8u $ 12 fF, takes the 188 GHz ripple off the output
-xc_filt_n detn gnd cap_cmim w=2.8u l=2.8u $ 12 fF
+xr_filt_n loadn detn gnd rppd w=0.5u l=1.8u
 
 * estimated wire loads
-xcw_sump sump gnd cparasitic c=3f
-xcw_sumn sumn gnd cparasitic c=3f
-xcw_basep basep gnd cparasitic c=2f
-xcw_basen basen gnd cparasitic c=2f
-xcw_loadp loadp gnd cparasitic c=3f
-xcw_loadn loadn gnd cparasitic c=3f
-xcw_detp detp gnd cparasitic c=2f
-xcw_detn detn gnd cparasitic c=2f
+xcw_sqp sqp gnd cparasitic c=1.5f
+xcw_sqn sqn gnd cparasitic c=1.5f
+xcw_sqr sqr gnd cparasitic c=3f
+xcw_casm casm gnd cparasitic c=1f
+xcw_casr casr gnd cparasitic c=1f
+xcw_loadp loadp gnd cparasitic c=1f
+xcw_loadn loadn gnd cparasitic c=1f
+xcw_detp detp gnd cparasitic c=1f
+xcw_detn detn gnd cparasitic c=1f
 .ends detector

@@ -8,11 +8,12 @@ and seed, which keeps the mismatch sample the same in all of them.
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
 from cupel import recover
-from cupel.data import DataError
+from cupel.data import DataError, print_figure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "testmode.sp"
@@ -20,10 +21,15 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 PARAMS = re.compile(r"^\.param ref_setting=\S+ ac_run=\S+ state=\S+$", re.M)
 SETTINGS = {"off": 0, "i": 1, "q": 2}
 AC_STATES = (1, 5, 9, 13)
+ZERO_CODES = -1
 STOP_NS = 16.6
 
+# KLU takes about a quarter off each transient against the default solver, with readings
+# equal to five digits. One mismatch sample at slow_hot found no operating point until
+# every node had a 1e-14 S shunt, which moves nothing that the bench measures.
 TRANSIENT = """.control
 set num_threads=1
+option klu rshunt=1e14
 save v(detp) v(detn) v(reading4) v(reading3) v(reading2) v(reading1) v(reading0)
 tran 1p {stop}n 0 1p
 let detector = v(detp) - v(detn)
@@ -34,6 +40,7 @@ wrdata {output} detector code
 
 AC = """.control
 set num_threads=1
+option klu rshunt=1e14
 ac lin 1 94e9 94e9
 let gain = v(outp) - v(outn)
 wrdata {output} gain
@@ -87,16 +94,21 @@ def main():
             params = f".param ref_setting={value} ac_run=0 state=0"
             control = TRANSIENT.format(stop=STOP_NS, output=f"testmode_{setting}.dat")
             simulate(folder, f"testmode_{setting}", compose(body, header, netlist, stdcells, params, control))
-        for k, state in enumerate(AC_STATES):
-            params = f".param ref_setting=0 ac_run=1 state={state}"
-            control = AC.format(output=f"testmode_ac_{k}.dat")
-            simulate(folder, f"testmode_ac_{k}", compose(body, header, netlist, stdcells, params, control))
+        runs = [(f"testmode_ac_{k}", 0, state) for k, state in enumerate(AC_STATES)]
+        # both codes at zero: the feedthrough, and each reference on its own
+        runs += [(f"testmode_ac_zero_{setting}", value, ZERO_CODES) for setting, value in SETTINGS.items()]
+        for name, setting, state in runs:
+            params = f".param ref_setting={setting} ac_run=1 state={state}"
+            control = AC.format(output=f"{name}.dat")
+            simulate(folder, name, compose(body, header, netlist, stdcells, params, control))
 
         result = recover.figures(folder, len(AC_STATES))
     except DataError as error:
         sys.exit(f"testmode: {error}")
 
-    recover.report(*result)
+    recover.report(result)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print_figure("ngspice_cpu_s", usage.ru_utime + usage.ru_stime, unit_digits=1)
 
 
 if __name__ == "__main__":
