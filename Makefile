@@ -68,7 +68,7 @@ core-netlist: build/extracted/vmcore_sim.spice
 
 build/extracted/vmcore_sim.spice: build/gds/vmcore.gds cells/vmcore.sp cells/vmdac.sp layout/reduce.py
 	signoff extract -D core_netlist= signoff/vmcore.toml vmcore
-	$(PYTHON) layout/reduce.py build/extracted/vmcore.spice $@
+	$(PYTHON) layout/reduce.py --hbt selft=0 build/extracted/vmcore.spice $@
 
 build/gds/vmcore.gds: layout/vmcore.py
 	mkdir -p build/gds

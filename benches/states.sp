@@ -29,6 +29,9 @@ xcupel rfin outp outn detp detn iref i_mag2 i_mag1 i_mag0 i_neg q_mag2 q_mag1 q_
 
 .control
 set num_threads=1
+* If gmin and source stepping fail, the operating point comes from a 1 us transient
+* with the supplies ramped over 300 ns, which finds it where the stepping does not
+optran 1 1 1 2n 1u 300n
 let k = 0
 while k < 16
   alterparam state = $&k

@@ -1,6 +1,10 @@
 * Test-mode detector: reference cells into the output, squarer with a common-mode replica, RC filter
 .subckt detector outp outn ip in qp qn detp detn det_enb seli selib selq selqb ib vcc gnd
 
+* Self-heating is off (selft=0) on every HBT here: each dissipates well under the
+* 1 mW at which the kit would turn it on, and with it on the whole circuit's
+* operating point failed in some mismatch samples.
+
 * reference tail bias from ib
 xmp_ib ib ib vcc vcc sg13_hv_pmos w=20u l=2u ng=4
 xmp_nb nb ib vcc vcc sg13_hv_pmos w=20u l=2u ng=4
@@ -12,23 +16,23 @@ xmn_off nb det_enb gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1
 * I reference cell: pair A into the output, pair B crossed, dump into vcc
 * One Nx=1 instance a side keeps each tap near 13 fF. With the tail in the dump,
 * the Cbc of pairs A and B cancels at the output as it does in the modulator.
-xqria_p outp ip eria gnd npn13G2 Nx=1
-xqria_n outn in eria gnd npn13G2 Nx=1
-xqrib_p outn ip erib gnd npn13G2 Nx=1
-xqrib_n outp in erib gnd npn13G2 Nx=1
-xqrid_p vcc ip erid gnd npn13G2 Nx=1
-xqrid_n vcc in erid gnd npn13G2 Nx=1
+xqria_p outp ip eria gnd npn13G2 Nx=1 selft=0
+xqria_n outn in eria gnd npn13G2 Nx=1 selft=0
+xqrib_p outn ip erib gnd npn13G2 Nx=1 selft=0
+xqrib_n outp in erib gnd npn13G2 Nx=1 selft=0
+xqrid_p vcc ip erid gnd npn13G2 Nx=1 selft=0
+xqrid_n vcc in erid gnd npn13G2 Nx=1 selft=0
 xmn_ti ti nb gnd gnd sg13_hv_nmos w=252u l=0.5u ng=20 $ 2 mA
 xmn_ti_a eria seli ti gnd sg13_hv_nmos w=100u l=0.45u ng=10 $ about 50 mV at 2 mA
 xmn_ti_d erid selib ti gnd sg13_hv_nmos w=100u l=0.45u ng=10
 
 * Q reference cell
-xqrqa_p outp qp erqa gnd npn13G2 Nx=1
-xqrqa_n outn qn erqa gnd npn13G2 Nx=1
-xqrqb_p outn qp erqb gnd npn13G2 Nx=1
-xqrqb_n outp qn erqb gnd npn13G2 Nx=1
-xqrqd_p vcc qp erqd gnd npn13G2 Nx=1
-xqrqd_n vcc qn erqd gnd npn13G2 Nx=1
+xqrqa_p outp qp erqa gnd npn13G2 Nx=1 selft=0
+xqrqa_n outn qn erqa gnd npn13G2 Nx=1 selft=0
+xqrqb_p outn qp erqb gnd npn13G2 Nx=1 selft=0
+xqrqb_n outp qn erqb gnd npn13G2 Nx=1 selft=0
+xqrqd_p vcc qp erqd gnd npn13G2 Nx=1 selft=0
+xqrqd_n vcc qn erqd gnd npn13G2 Nx=1 selft=0
 xmn_tq tq nb gnd gnd sg13_hv_nmos w=252u l=0.5u ng=20
 xmn_tq_a erqa selq tq gnd sg13_hv_nmos w=100u l=0.45u ng=10
 xmn_tq_d erqd selqb tq gnd sg13_hv_nmos w=100u l=0.45u ng=10
@@ -48,7 +52,7 @@ xrb_qd erqd gnd gnd rhigh w=0.5u l=48u
 * Each code change also steps the output's common mode by up to 15 mV, which the
 * coupling capacitors put onto vbd, so vbd has no capacitor of its own to recover on.
 xr_sq vcc vbd gnd rhigh w=0.5u l=15u $ 49 kohm, 35 uA
-xqd vbd vbd gnd gnd npn13G2 Nx=1
+xqd vbd vbd gnd gnd npn13G2 Nx=1 selft=0
 
 * cascode bases at 0.72 vcc and 0.52 vcc
 * The lower cascodes hold the squarer's Vce between 0.37 and 0.52 V, so its own
@@ -73,14 +77,14 @@ xr_brp vbd sqr gnd rppd w=0.5u l=3.6u
 xr_brn vbd sqr gnd rppd w=0.5u l=3.6u
 
 * squaring pair and replica
-xqs_p sqm sqp gnd gnd npn13G2 Nx=1 $ 35 uA, mirrors xqd
-xqs_n sqm sqn gnd gnd npn13G2 Nx=1
-xqs_rp sqrc sqr gnd gnd npn13G2 Nx=1
-xqs_rn sqrc sqr gnd gnd npn13G2 Nx=1
-xqc_m casm vcas sqm gnd npn13G2 Nx=1
-xqc_r casr vcas sqrc gnd npn13G2 Nx=1
-xqc2_m loadn vcas2 casm gnd npn13G2 Nx=1
-xqc2_r loadp vcas2 casr gnd npn13G2 Nx=1
+xqs_p sqm sqp gnd gnd npn13G2 Nx=1 selft=0 $ 35 uA, mirrors xqd
+xqs_n sqm sqn gnd gnd npn13G2 Nx=1 selft=0
+xqs_rp sqrc sqr gnd gnd npn13G2 Nx=1 selft=0
+xqs_rn sqrc sqr gnd gnd npn13G2 Nx=1 selft=0
+xqc_m casm vcas sqm gnd npn13G2 Nx=1 selft=0
+xqc_r casr vcas sqrc gnd npn13G2 Nx=1 selft=0
+xqc2_m loadn vcas2 casm gnd npn13G2 Nx=1 selft=0
+xqc2_r loadp vcas2 casr gnd npn13G2 Nx=1 selft=0
 
 * loads and RC filter, tau about 60 ps from the load and its node
 xr_load_p vcc loadp gnd rppd w=0.5u l=19.5u $ 10 kohm

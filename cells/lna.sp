@@ -30,9 +30,11 @@ xcr2 ref2 gnd cap_cmim w=10u l=10u
 
 * cascode bases at vcc/2 + Vbe, from two diodes between two resistors. The lower
 * one is longer, to lift the bases by the 0.1 V across the emitter resistors.
+* The diodes carry about 0.1 mA, so their self-heating is off (selft=0); the
+* amplifiers and their references, above 1 mW each, keep it.
 xrdt vcc cas gnd rppd w=1u l=14u
-xqd1 cas cas dm gnd npn13G2 Nx=1
-xqd2 dm dm db gnd npn13G2 Nx=1
+xqd1 cas cas dm gnd npn13G2 Nx=1 selft=0
+xqd2 dm dm db gnd npn13G2 Nx=1 selft=0
 xrdb db gnd gnd rppd w=1u l=22u
 
 * separate base decoupling for each stage

@@ -7,66 +7,71 @@
 * Every quad and dump device is four Nx=1 instances, each with its own area draw.
 * Nx=1 keeps the base load near its floor, and 0.63 mA per instance at full code
 * sits below the fT peak, so the pairs compress less.
+* Self-heating is off (selft=0) on every HBT here: none dissipates more than about
+* 1 mW (0.75 mA at 1.3 V in a dump pair at slow_hot), the level under which the kit
+* leaves it off by default, and with it on the whole circuit's operating point failed
+* in some mismatch samples. Leaving out the 10 K rise of a full-code device moves its
+* gm by about 3 percent at the same current.
 
 * I pair A
-xqiap1 outp ip eia gnd npn13G2 Nx=1
-xqiap2 outp ip eia gnd npn13G2 Nx=1
-xqiap3 outp ip eia gnd npn13G2 Nx=1
-xqiap4 outp ip eia gnd npn13G2 Nx=1
-xqian1 outn in eia gnd npn13G2 Nx=1
-xqian2 outn in eia gnd npn13G2 Nx=1
-xqian3 outn in eia gnd npn13G2 Nx=1
-xqian4 outn in eia gnd npn13G2 Nx=1
+xqiap1 outp ip eia gnd npn13G2 Nx=1 selft=0
+xqiap2 outp ip eia gnd npn13G2 Nx=1 selft=0
+xqiap3 outp ip eia gnd npn13G2 Nx=1 selft=0
+xqiap4 outp ip eia gnd npn13G2 Nx=1 selft=0
+xqian1 outn in eia gnd npn13G2 Nx=1 selft=0
+xqian2 outn in eia gnd npn13G2 Nx=1 selft=0
+xqian3 outn in eia gnd npn13G2 Nx=1 selft=0
+xqian4 outn in eia gnd npn13G2 Nx=1 selft=0
 
 * I pair B, collectors crossed
-xqibp1 outn ip eib gnd npn13G2 Nx=1
-xqibp2 outn ip eib gnd npn13G2 Nx=1
-xqibp3 outn ip eib gnd npn13G2 Nx=1
-xqibp4 outn ip eib gnd npn13G2 Nx=1
-xqibn1 outp in eib gnd npn13G2 Nx=1
-xqibn2 outp in eib gnd npn13G2 Nx=1
-xqibn3 outp in eib gnd npn13G2 Nx=1
-xqibn4 outp in eib gnd npn13G2 Nx=1
+xqibp1 outn ip eib gnd npn13G2 Nx=1 selft=0
+xqibp2 outn ip eib gnd npn13G2 Nx=1 selft=0
+xqibp3 outn ip eib gnd npn13G2 Nx=1 selft=0
+xqibp4 outn ip eib gnd npn13G2 Nx=1 selft=0
+xqibn1 outp in eib gnd npn13G2 Nx=1 selft=0
+xqibn2 outp in eib gnd npn13G2 Nx=1 selft=0
+xqibn3 outp in eib gnd npn13G2 Nx=1 selft=0
+xqibn4 outp in eib gnd npn13G2 Nx=1 selft=0
 
 * I dump pair
-xqidp1 vcc ip eid gnd npn13G2 Nx=1
-xqidp2 vcc ip eid gnd npn13G2 Nx=1
-xqidp3 vcc ip eid gnd npn13G2 Nx=1
-xqidp4 vcc ip eid gnd npn13G2 Nx=1
-xqidn1 vcc in eid gnd npn13G2 Nx=1
-xqidn2 vcc in eid gnd npn13G2 Nx=1
-xqidn3 vcc in eid gnd npn13G2 Nx=1
-xqidn4 vcc in eid gnd npn13G2 Nx=1
+xqidp1 vcc ip eid gnd npn13G2 Nx=1 selft=0
+xqidp2 vcc ip eid gnd npn13G2 Nx=1 selft=0
+xqidp3 vcc ip eid gnd npn13G2 Nx=1 selft=0
+xqidp4 vcc ip eid gnd npn13G2 Nx=1 selft=0
+xqidn1 vcc in eid gnd npn13G2 Nx=1 selft=0
+xqidn2 vcc in eid gnd npn13G2 Nx=1 selft=0
+xqidn3 vcc in eid gnd npn13G2 Nx=1 selft=0
+xqidn4 vcc in eid gnd npn13G2 Nx=1 selft=0
 
 * Q pair A
-xqqap1 outp qp eqa gnd npn13G2 Nx=1
-xqqap2 outp qp eqa gnd npn13G2 Nx=1
-xqqap3 outp qp eqa gnd npn13G2 Nx=1
-xqqap4 outp qp eqa gnd npn13G2 Nx=1
-xqqan1 outn qn eqa gnd npn13G2 Nx=1
-xqqan2 outn qn eqa gnd npn13G2 Nx=1
-xqqan3 outn qn eqa gnd npn13G2 Nx=1
-xqqan4 outn qn eqa gnd npn13G2 Nx=1
+xqqap1 outp qp eqa gnd npn13G2 Nx=1 selft=0
+xqqap2 outp qp eqa gnd npn13G2 Nx=1 selft=0
+xqqap3 outp qp eqa gnd npn13G2 Nx=1 selft=0
+xqqap4 outp qp eqa gnd npn13G2 Nx=1 selft=0
+xqqan1 outn qn eqa gnd npn13G2 Nx=1 selft=0
+xqqan2 outn qn eqa gnd npn13G2 Nx=1 selft=0
+xqqan3 outn qn eqa gnd npn13G2 Nx=1 selft=0
+xqqan4 outn qn eqa gnd npn13G2 Nx=1 selft=0
 
 * Q pair B, collectors crossed
-xqqbp1 outn qp eqb gnd npn13G2 Nx=1
-xqqbp2 outn qp eqb gnd npn13G2 Nx=1
-xqqbp3 outn qp eqb gnd npn13G2 Nx=1
-xqqbp4 outn qp eqb gnd npn13G2 Nx=1
-xqqbn1 outp qn eqb gnd npn13G2 Nx=1
-xqqbn2 outp qn eqb gnd npn13G2 Nx=1
-xqqbn3 outp qn eqb gnd npn13G2 Nx=1
-xqqbn4 outp qn eqb gnd npn13G2 Nx=1
+xqqbp1 outn qp eqb gnd npn13G2 Nx=1 selft=0
+xqqbp2 outn qp eqb gnd npn13G2 Nx=1 selft=0
+xqqbp3 outn qp eqb gnd npn13G2 Nx=1 selft=0
+xqqbp4 outn qp eqb gnd npn13G2 Nx=1 selft=0
+xqqbn1 outp qn eqb gnd npn13G2 Nx=1 selft=0
+xqqbn2 outp qn eqb gnd npn13G2 Nx=1 selft=0
+xqqbn3 outp qn eqb gnd npn13G2 Nx=1 selft=0
+xqqbn4 outp qn eqb gnd npn13G2 Nx=1 selft=0
 
 * Q dump pair
-xqqdp1 vcc qp eqd gnd npn13G2 Nx=1
-xqqdp2 vcc qp eqd gnd npn13G2 Nx=1
-xqqdp3 vcc qp eqd gnd npn13G2 Nx=1
-xqqdp4 vcc qp eqd gnd npn13G2 Nx=1
-xqqdn1 vcc qn eqd gnd npn13G2 Nx=1
-xqqdn2 vcc qn eqd gnd npn13G2 Nx=1
-xqqdn3 vcc qn eqd gnd npn13G2 Nx=1
-xqqdn4 vcc qn eqd gnd npn13G2 Nx=1
+xqqdp1 vcc qp eqd gnd npn13G2 Nx=1 selft=0
+xqqdp2 vcc qp eqd gnd npn13G2 Nx=1 selft=0
+xqqdp3 vcc qp eqd gnd npn13G2 Nx=1 selft=0
+xqqdp4 vcc qp eqd gnd npn13G2 Nx=1 selft=0
+xqqdn1 vcc qn eqd gnd npn13G2 Nx=1 selft=0
+xqqdn2 vcc qn eqd gnd npn13G2 Nx=1 selft=0
+xqqdn3 vcc qn eqd gnd npn13G2 Nx=1 selft=0
+xqqdn4 vcc qn eqd gnd npn13G2 Nx=1 selft=0
 
 * DACs
 xdaci eia eib eid iref i_mag2 i_mag1 i_mag0 i_neg i_mag2b i_mag1b i_mag0b i_negb gnd vmdac

@@ -1,8 +1,9 @@
-"""Test-mode bench: one ngspice run per reference setting and per AC state, then phase recovery.
+"""Test-mode bench: one ngspice run per reference setting, one for the AC points, then phase recovery.
 
 d_cosim cannot restart Icarus for a second analysis in one ngspice session, so
-each transient, and each AC point, is its own ngspice run of the same netlist
-and seed, which keeps the mismatch sample the same in all of them.
+each transient is its own ngspice run of the same netlist and seed, which keeps
+the mismatch sample the same in all of them. The AC points hold the logic in
+reset, so they share a run.
 """
 
 import os
@@ -24,12 +25,10 @@ AC_STATES = (1, 5, 9, 13)
 ZERO_CODES = -1
 STOP_NS = 16.6
 
-# KLU takes about a quarter off each transient against the default solver, with readings
-# equal to five digits. One mismatch sample at slow_hot found no operating point until
-# every node had a 1e-14 S shunt, which moves nothing that the bench measures.
+# The configuration's 1 nS node shunt reaches these decks through the corner header.
 TRANSIENT = """.control
 set num_threads=1
-option klu rshunt=1e14
+optran 1 1 1 2n 1u 300n
 save v(detp) v(detn) v(reading4) v(reading3) v(reading2) v(reading1) v(reading0)
 tran 1p {stop}n 0 1p
 let detector = v(detp) - v(detn)
@@ -38,13 +37,39 @@ wrdata {output} detector code
 .endc
 """
 
-AC = """.control
-set num_threads=1
-option klu rshunt=1e14
+# The AC points need no logic (it is held in reset), so they share one ngspice run.
+# d_cosim cannot restart Icarus after a reset, and a supply-ramped operating point
+# after one hung in one mismatch sample, so in this run the logic's instance is
+# replaced by its reset state: every output low through the on-resistance of a
+# kit inverter's pull-down.
+LOGIC_INSTANCE = re.compile(r"^(\+.*\s)cupel_logic$", re.M)
+LOGIC_HELD = """.subckt cupel_logic_held clk rst_n state3 state2 state1 state0 test_en quadrants
++ i_neg i_mag2 i_mag1 i_mag0 q_neg q_mag2 q_mag1 q_mag0 det_en done
++ reading4 reading3 reading2 reading1 reading0 vddd vss
+.param r_low=300
+r_i_neg i_neg vss {r_low}
+r_i_mag2 i_mag2 vss {r_low}
+r_i_mag1 i_mag1 vss {r_low}
+r_i_mag0 i_mag0 vss {r_low}
+r_q_neg q_neg vss {r_low}
+r_q_mag2 q_mag2 vss {r_low}
+r_q_mag1 q_mag1 vss {r_low}
+r_q_mag0 q_mag0 vss {r_low}
+r_det_en det_en vss {r_low}
+r_done done vss {r_low}
+r_reading4 reading4 vss {r_low}
+r_reading3 reading3 vss {r_low}
+r_reading2 reading2 vss {r_low}
+r_reading1 reading1 vss {r_low}
+r_reading0 reading0 vss {r_low}
+.ends cupel_logic_held
+"""
+AC_CASE = """alterparam ref_setting = {setting}
+alterparam state = {state}
+reset
 ac lin 1 94e9 94e9
 let gain = v(outp) - v(outn)
 wrdata {output} gain
-.endc
 """
 
 
@@ -79,6 +104,18 @@ def simulate(folder, name, text):
         raise DataError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
 
 
+def ac_deck(body, header, netlist, stdcells, runs):
+    """One deck for the AC points, (name, reference setting, state) each, with the logic held in reset."""
+    cases = "".join(AC_CASE.format(setting=setting, state=state, output=f"{name}.dat")
+                    for name, setting, state in runs)
+    params = f".param ref_setting=0 ac_run=1 state={runs[0][2]}"
+    control = f"{LOGIC_HELD}.control\nset num_threads=1\noptran 1 1 1 2n 1u 300n\n{cases}.endc\n"
+    deck, count = LOGIC_INSTANCE.subn(r"\1cupel_logic_held", compose(body, header, netlist, stdcells, params, control))
+    if count != 1:
+        raise DataError(f"{BODY.name}: {count} instances of cupel_logic, expected one")
+    return deck
+
+
 def main():
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -97,10 +134,7 @@ def main():
         runs = [(f"testmode_ac_{k}", 0, state) for k, state in enumerate(AC_STATES)]
         # both codes at zero: the feedthrough, and each reference on its own
         runs += [(f"testmode_ac_zero_{setting}", value, ZERO_CODES) for setting, value in SETTINGS.items()]
-        for name, setting, state in runs:
-            params = f".param ref_setting={setting} ac_run=1 state={state}"
-            control = AC.format(output=f"{name}.dat")
-            simulate(folder, name, compose(body, header, netlist, stdcells, params, control))
+        simulate(folder, "testmode_ac", ac_deck(body, header, netlist, stdcells, runs))
 
         result = recover.figures(folder, len(AC_STATES))
     except DataError as error:

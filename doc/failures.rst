@@ -168,6 +168,22 @@ The logic bench first used ``$isunknown`` on a 15-bit concatenation, which
 Icarus 13 returned as 1 for known values, so every check failed. It now
 compares a reduction XOR with ``1'bx``.
 
+Level shifter, third cut
+------------------------
+
+The third level shifter has 8 PSP devices where the second had 16: one
+thin-oxide input inverter on vddd whose NMOS is also a latch pull-down, a
+second thin-oxide pull-down, both behind hv NMOS cascodes, and a cross-coupled
+hv PMOS latch whose gates sit on the near end of about 350 ohm from each
+pull-down, so the rising output starts with the falling one. It takes 0.42 ns
+at slow_hot with vcc at both ends of its range (``levelshift`` bench). Its
+first cascode bias was a resistive divider from vcc, which made the whole
+circuit's operating point fail: gmin stepping pulled the high-impedance
+cascode gate to ground, every latch sat at its symmetric point and all of them
+flipped together later in the stepping. A diode-connected hv PMOS over a
+148 kohm rhigh holds the cascode gate from the first step. The reference
+selects, which switch no 200 um gate, use a static 6-device shifter.
+
 Level shifter, second cut
 -------------------------
 
@@ -261,3 +277,29 @@ reference's own power, so the test-mode recovery cannot normalise and the
 bench gives no figure. The readings also move by a few percent within the last
 0.6 ns of a period. The cause is not found yet. This stays open on the pending
 list.
+
+Operating point of the whole circuit
+------------------------------------
+
+Once the new level shifter, LNA bias, reference cells and the extracted core
+were in, ngspice's gmin and source stepping failed in some states and mismatch
+samples, worst at slow_hot: in one sample 13 of 16 states of ``states`` found
+no operating point. The stepping ended in NaN in the HBTs' self-heating (with
+the kit's ``selft`` set to 0 on every HBT, as a diagnosis only, the same state
+converged), after singular matrices at the floating tails of the idle pairs,
+the LNA's cascode-bias diodes and PSP's internal nodes. Emitter ballast,
+nodesets on the base and reference nodes, a larger gmin factor and more
+stepping iterations did not help. KLU found more points than the default
+solver but cannot run ``.noise``. A transient from ramped supplies
+(``optran``) finds a point where the stepping fails, but it is the end of a
+1 us transient, not the DC solution: two ways to the same state's point gave
+output noise 5 percent apart, and after a failed stepping the transient starts
+from its NaN and fails too, which lost two of five samples at slow_hot.
+
+The cause that could be moved was a ``.nodeset`` on iref (0.9 V), which had
+been added for a resistor-biased cascode that is gone, and the 10 fS node
+shunt. Without the nodeset and with a 1 nS shunt (``rshunt=1e9``; the highest
+bias node, 148 kohm, moves by 0.015 percent), dynamic gmin stepping found the
+point of the failing states directly, in a fraction of the time. The
+transient fallback stays in the benches for a state where the stepping still
+fails.

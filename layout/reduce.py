@@ -5,7 +5,10 @@ one costs as much simulator time as a whole device. Units with the same gate,
 bulk, channel terminals and length are one device in the schematic, so they
 are written back as one device with the summed width, fingers and junctions.
 Units with all four terminals on one net (the edge dummies) carry no current
-and are dropped. HBTs, resistors and capacitors pass through unchanged.
+and are dropped. Resistors and capacitors pass through unchanged, and so do
+HBTs, except that `--hbt NAME=VALUE` adds an instance parameter that the drawing
+cannot carry (the schematic's selft=0, no self-heating) to every npn13g2 that
+does not set it already.
 """
 
 import argparse
@@ -63,11 +66,24 @@ def parse_mos(line):
     return fields[0], positional[:4], positional[4].lower(), params
 
 
-def reduce(text):
-    """The netlist with parallel MOS units merged and all-tied dummies dropped."""
+def hbt_with(line, extra):
+    """An npn13g2 call with the parameters of `extra` that it does not set, or the line as it is."""
+    fields = line.split()
+    if not extra or len(fields) < 6 or fields[0][0] not in "xX":
+        return line
+    positional = [field for field in fields[1:] if "=" not in field]
+    if len(positional) != 5 or positional[4].lower() != "npn13g2":
+        return line
+    present = {field.partition("=")[0].lower() for field in fields if "=" in field}
+    return " ".join(fields + [f"{key}={text}" for key, text in extra.items() if key not in present])
+
+
+def reduce(text, hbt=None):
+    """The netlist with parallel MOS units merged, all-tied dummies dropped and `hbt` added to the HBTs."""
     out, groups, order = [], {}, []
     dropped = merged = 0
     for line in logical_lines(text):
+        line = hbt_with(line, hbt or {})
         mos = parse_mos(line)
         if mos is None:
             if line.lower().startswith(".ends"):
@@ -115,12 +131,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("source", type=pathlib.Path)
     parser.add_argument("target", type=pathlib.Path)
+    parser.add_argument("--hbt", action="append", default=[], metavar="NAME=VALUE",
+                        help="an instance parameter for every npn13g2 that lacks it")
     args = parser.parse_args(argv)
     try:
+        hbt = {}
+        for item in args.hbt:
+            key, sep, text = item.partition("=")
+            if not sep or not key or not text or " " in item:
+                raise NetlistError(f"--hbt wants NAME=VALUE, not {item!r}")
+            hbt[key.lower()] = text
         text = args.source.read_text()
         if ".subckt" not in text.lower():
             raise NetlistError(f"{args.source}: no subcircuit")
-        reduced, merged, dropped = reduce(text)
+        reduced, merged, dropped = reduce(text, hbt)
     except (OSError, NetlistError) as error:
         sys.exit(f"reduce: {error}")
     args.target.write_text(f"* merged from {args.source} by layout/reduce.py\n" + reduced)

@@ -42,6 +42,21 @@ def test_other_length_and_hbt_kept():
     assert text.index("X1 ") < text.index(".ends")
 
 
+def test_hbt_parameter_added_once():
+    text, _, _ = reduce.reduce((CASES / "extracted_units.spice").read_text(), {"selft": "0"})
+    found = devices(text)
+    assert found["X5"] == "X5 a b n1 gnd npn13g2 nx=1 selft=0"
+    # MOS devices are left alone, and a parameter already set is not written twice
+    assert "selft" not in found["X1"]
+    again, _, _ = reduce.reduce(text, {"selft": "0"})
+    assert devices(again)["X5"].count("selft") == 1
+
+
+def test_hbt_option_garbled_fails(tmp_path):
+    with pytest.raises(SystemExit, match="NAME=VALUE"):
+        reduce.main([str(CASES / "extracted_units.spice"), str(tmp_path / "out.spice"), "--hbt", "selft"])
+
+
 @pytest.mark.parametrize("text, message", [
     ("+ w=1u\n.subckt a\n.ends\n", "continuation"),
     (".subckt a x gnd\nX1 x g gnd gnd sg13_hv_nmos w=1q l=0.5u\n.ends\n", "not a number"),
