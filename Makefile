@@ -58,7 +58,7 @@ function: corner all
 
 # each block's shortest bench at the crossings the locked corners leave out
 crossed: all
-	signoff sim corners/crossed.toml lna stability iqgen gtable levelshift detector dc states --out $(RUNS)/crossed
+	signoff sim corners/crossed.toml lna stability iqgen gtable levelshift detector dc states --out $(RUNS)/crossed $(if $(JOBS),-j $(JOBS))
 
 core-gds: build/gds/vmcore.gds
 

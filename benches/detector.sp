@@ -75,10 +75,6 @@ rsq_n src_n sq_outn 50
 iz_sq sq_detn 0 dc 0 ac {z_ac}
 xsq sq_outp sq_outn tap_sq tap_sq tap_sq tap_sq sq_detp sq_detn vddd 0 vcc 0 vcc ib_sq vcc 0 detector
 
-* The default solver fails the first operating point at slow_hot, where KLU with a
-* 1e-14 S shunt on every node does not. As deck options they hold through every reset.
-.option klu rshunt=1e14
-
 .control
 set num_threads=1
 
@@ -296,9 +292,9 @@ echo "filter_tau_ps = $&filter_tau_ps"
 
 * square law, settling and common-mode rejection
 alterparam z_ac = 0
-* 10 mV differential peak at the upper step, the top of what the testmode bench puts
-* across the output at typical
-let level = 10e-3
+* 18 mV differential peak at the upper step, the top of what the testmode bench puts
+* across the output (at fast_cold; 9.6 mV at typical)
+let level = 18e-3
 let half_drive = level / (4 * $pin_gain_value)
 let cm_drive = level / (2 * $cm_gain_value)
 alterparam half = $&half_drive
@@ -319,7 +315,7 @@ let step_size = det_full - det_half
 let settle_error = abs(det - det_full) - 0.01 * abs(step_size)
 meas tran settled when settle_error=0 fall=last from=2n to=3n
 let settle_ps = (settled - 2e-9) * 1e12
-let square_law_error_pct = 100 * ((det_full - det_zero) / (4 * (det_half - det_zero)) - 1)
+let square_law_error_pct = 100 * abs((det_full - det_zero) / (4 * (det_half - det_zero)) - 1)
 let cm_error_pct = 100 * max(abs(det_cm - det_full), abs(det_cm90 - det_full)) / (det_full - det_zero)
 let det_full_mv = 1000 * (det_full - det_zero)
 let offset_mv = 1000 * det_zero

@@ -33,9 +33,10 @@ xcupel rfin outp outn detp detn iref i_mag2 i_mag1 i_mag0 i_neg q_mag2 q_mag1 q_
 
 .control
 set num_threads=1
-* If gmin and source stepping fail, the operating point comes from a 1 us transient
-* with the supplies ramped over 300 ns, which finds it where the stepping does not
-optran 1 1 1 2n 1u 300n
+* No transient operating point: where gmin and source stepping fail the run must fail,
+* because ngspice's transient fallback ended with the supplies part-way up its ramp.
+* A reset brings the fallback back, so it is switched off again after each one.
+optran 1 1 1 0 0 0
 save v(outp) v(outn)
 
 * -45 to -20 dBm available; each level from its own operating point
@@ -45,6 +46,7 @@ while n < 8
   let amplitude_now = levels[n]
   alterparam amplitude = $&amplitude_now
   reset
+  optran 1 1 1 0 0 0
   tran 1p 3n 0 1p
   let out = v(outp) - v(outn)
   set name = "drive_{$&n}.dat"
@@ -55,6 +57,7 @@ end
 * the -24 dBm level again, twice as long, for thermal equilibrium
 alterparam amplitude = 39.91m
 reset
+optran 1 1 1 0 0 0
 tran 1p 6n 0 1p
 let out = v(outp) - v(outn)
 wrdata drive_long.dat out

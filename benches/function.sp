@@ -46,9 +46,10 @@ xcupel rfin outp outn detp detn iref i_mag2 i_mag1 i_mag0 i_neg q_mag2 q_mag1 q_
 
 .control
 set num_threads=1
-* If gmin and source stepping fail, the operating point comes from a 1 us transient
-* with the supplies ramped over 300 ns, which finds it where the stepping does not
-optran 1 1 1 2n 1u 300n
+* No transient operating point: where gmin and source stepping fail the run must fail,
+* because ngspice's transient fallback ended with the supplies part-way up its ramp.
+* A reset brings the fallback back, so it is switched off again after each one.
+optran 1 1 1 0 0 0
 save v(outp) v(outn) v(vcc) v(vddd) i(vcc) i(vddd)
 tran 1p 34.5n 0 1p
 

@@ -49,9 +49,13 @@ vq_neg q_neg q_neg_logic {ac_run*vddd*bit_q_neg(state)}
 vrefsel0 refsel0 0 {vddd*(ref_setting == 1)}
 vrefsel1 refsel1 0 {vddd*(ref_setting == 2)}
 
-* 1.6 mV EMF from 50 ohm (-52 dBm) gives about 9 mV peak across the output at typical, and the
-* reference moves it by about a third either way
-vsource source 0 dc 0 ac 1 sin(0 1.6m 94e9)
+* 5 mV EMF from 50 ohm (-42 dBm available) gives about 9.6 mV peak at the squarer at
+* typical with the extracted core, 4.4 mV at slow_hot and 18 mV at fast_cold (scaled by
+* the states bench's mean gains). At -52 dBm the squarer saw 3 mV at typical; at -44 dBm
+* the slow_hot readings, under 0.1 mV, were still settling from the code changes' 2 mV
+* glitches in two of three samples. The detector bench checks the square law at 18 mV.
+* The reference moves a state's output by about a quarter either way.
+vsource source 0 dc 0 ac 1 sin(0 5m 94e9)
 rsource source rfin 50
 rload outp outn 100
 

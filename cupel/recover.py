@@ -231,7 +231,15 @@ def figures(folder, states, period=2e-9, window=0.4e-9):
     result["bias_i_pct"] = 100 * bias_i
     result["bias_q_pct"] = 100 * bias_q
     result["fit_radius"] = radius
-    result["zero_drift_pct"] = drift_pct(series.values(), scale)
+    # A drift common to the three runs cancels from the cross terms and enters only
+    # through each state's own reading, so the row's scale is the mean state reading;
+    # the share of the I reference's own reading is printed beside it.
+    own = [value - series["off"][0] for value in series["off"][1:-1]]
+    state_scale = sum(own) / len(own)
+    if state_scale <= 0:
+        raise DataError("the states' own readings are not above the zero-code reading")
+    result["zero_drift_pct"] = drift_pct(series.values(), state_scale)
+    result["zero_drift_ref_pct"] = drift_pct(series.values(), scale)
     result["zero_settle_pct"] = 100 * max(abs(change[0]) for change in changes.values()) / scale
     result["settle_pct"] = settle_pct(series, changes)
     result.update(reference_figures(ac, *zero))

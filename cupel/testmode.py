@@ -28,7 +28,7 @@ STOP_NS = 16.6
 # The configuration's 1 nS node shunt reaches these decks through the corner header.
 TRANSIENT = """.control
 set num_threads=1
-optran 1 1 1 2n 1u 300n
+optran 1 1 1 0 0 0
 save v(detp) v(detn) v(reading4) v(reading3) v(reading2) v(reading1) v(reading0)
 tran 1p {stop}n 0 1p
 let detector = v(detp) - v(detn)
@@ -38,8 +38,8 @@ wrdata {output} detector code
 """
 
 # The AC points need no logic (it is held in reset), so they share one ngspice run.
-# d_cosim cannot restart Icarus after a reset, and a supply-ramped operating point
-# after one hung in one mismatch sample, so in this run the logic's instance is
+# d_cosim cannot restart Icarus after a reset, and a transient operating point after
+# one hung in one mismatch sample, so in this run the logic's instance is
 # replaced by its reset state: every output low through the on-resistance of a
 # kit inverter's pull-down.
 LOGIC_INSTANCE = re.compile(r"^(\+.*\s)cupel_logic$", re.M)
@@ -67,6 +67,7 @@ r_reading0 reading0 vss {r_low}
 AC_CASE = """alterparam ref_setting = {setting}
 alterparam state = {state}
 reset
+optran 1 1 1 0 0 0
 ac lin 1 94e9 94e9
 let gain = v(outp) - v(outn)
 wrdata {output} gain
@@ -109,7 +110,7 @@ def ac_deck(body, header, netlist, stdcells, runs):
     cases = "".join(AC_CASE.format(setting=setting, state=state, output=f"{name}.dat")
                     for name, setting, state in runs)
     params = f".param ref_setting=0 ac_run=1 state={runs[0][2]}"
-    control = f"{LOGIC_HELD}.control\nset num_threads=1\noptran 1 1 1 2n 1u 300n\n{cases}.endc\n"
+    control = f"{LOGIC_HELD}.control\nset num_threads=1\noptran 1 1 1 0 0 0\n{cases}.endc\n"
     deck, count = LOGIC_INSTANCE.subn(r"\1cupel_logic_held", compose(body, header, netlist, stdcells, params, control))
     if count != 1:
         raise DataError(f"{BODY.name}: {count} instances of cupel_logic, expected one")

@@ -128,7 +128,9 @@ that run). Its findings were taken into the second round of design work.
      - ``testmode`` row at every corner with three samples; ``detector``
        bench prints the common-mode error, the square law at the level used,
        the settling and the reference against the zero-code feedthrough.
-       @DR10@
+       Exist; the test-mode drive went to -42 dBm when the extracted
+       core's lower gain left the squarer 3 mV at -52 dBm (design failure
+       "Test-mode levels and drift").
    * - DR11
      - rms phase error 8.26 deg at fast_cold, because the network's 90 degrees
        rested on coil models against MIM and rppd, which move apart with the
@@ -159,13 +161,25 @@ that run). Its findings were taken into the second round of design work.
        PSP devices, eleven times over, took most of each transient's CPU
        time.
      - minor
-     - @DR13@
+     - A third cut with 8 PSP devices: a thin-oxide input inverter whose NMOS
+       is also a latch pull-down, a second thin-oxide pull-down, both behind
+       hv cascodes biased by a diode-connected hv PMOS, and a cross-coupled hv
+       PMOS latch whose gates sit on the near end of 350 ohm from each
+       pull-down. 0.42 ns at slow_hot with vcc at both ends of its range. The
+       reference selects use a static 6-device shifter.
      - Project row ``levelshift_delay``; CI CPU minutes in the README.
    * - DR14
      - CI took 343 CPU minutes, about 170 minutes on a 2-core machine, over
        CI's 120-minute limit.
      - serious
-     - @DR14@
+     - The test-mode AC points share one ngspice run with the logic held in
+       reset; the kit's inverters replace the buffers after the bridges; the
+       level shifters have half the devices; the transient benches save only
+       the nodes they measure; the circuit faults aim at the LNA bench and the
+       core bench instead of whole-circuit runs; and the operating point is
+       found by gmin stepping in every state (see the design failure
+       "Operating point of the whole circuit"), where a transient fallback
+       had cost up to a minute a state.
      - CPU minutes and wall clock of the clean-clone CI run, in the README.
 
 Review of the revised reference path
@@ -191,7 +205,7 @@ simulated in that review.
      - serious
      - Each reference cell is a modulator axis in small: pair A, crossed pair
        B and a dump.
-     - ``states`` rows (detector off); @DR15@
+     - ``states`` rows (detector off); the reference cells stay on the taps in every state. Exists.
    * - DR16
      - A leak common to every reading cancels from x and y but not from the
        normaliser or the AC phase, up to 3.8 deg with the zero-code
@@ -199,26 +213,34 @@ simulated in that review.
      - serious
      - Crossed reference pairs, zero-code feedthrough held under 2 percent of a
        state, and a test-mode error budget.
-     - ``testmode`` row; ``testmode.feedthrough_pct``. @DR16@
+     - ``testmode`` row; ``testmode.feedthrough_pct``. Project row ``testmode_feedthrough`` (2 percent) at every corner with
+       three samples. Exists.
    * - DR17
      - The test-mode bench drove -36 dBm, about 53 mV peak at the output,
        where a ln-cosh squarer costs 5.7 to 10.5 deg.
      - serious
      - The test-mode bench drives about -50 dBm.
-     - ``testmode`` row; ``detector`` bench square-law error. @DR17@
+     - ``testmode`` row; ``detector`` bench square-law error. The drive is -42 dBm, 9.6 mV peak at the squarer at typical; project
+       row ``detector_square_law`` (1 percent) at 18 mV, the top level, at
+       every corner. Exists.
    * - DR18
      - Moving a reference tail from its dump to pair A shifts the output's DC
        by about 3 mV, 50 times the reference's own reading.
      - minor
      - The squarer is AC-coupled.
-     - ``detector`` bench. @DR18@
+     - ``detector`` bench. Project rows ``detector_common_mode`` (1 percent),
+       ``detector_filter_tau`` (100 ps) and ``detector_settle`` (1.6 ns) at
+       every corner. Exists.
    * - DR19
      - Test mode takes 4 to 6 mA more, and each reference HBT warms by about
        16 K with a 5 ns time constant.
      - minor
      - The budget was corrected. det_en rises at least 20 ns before a
        tester's sequence, as the benches' warm start already does.
-     - ``testmode.zero_drift_pct``. @DR19@
+     - ``testmode.zero_drift_pct``. Project row ``testmode_zero_drift`` (1 percent of a state
+       reading). The reference cells' warming itself is not simulated: their
+       self-heating is off, because with it on one of six test-mode runs at
+       slow_hot found no operating point. On the pending list.
    * - DR20
      - The reference cells add about 13 fF to each tap and 12 to 17 fF to each
        output, and the tap load differs between det_en levels.

@@ -296,10 +296,116 @@ solver but cannot run ``.noise``. A transient from ramped supplies
 output noise 5 percent apart, and after a failed stepping the transient starts
 from its NaN and fails too, which lost two of five samples at slow_hot.
 
-The cause that could be moved was a ``.nodeset`` on iref (0.9 V), which had
-been added for a resistor-biased cascode that is gone, and the 10 fS node
-shunt. Without the nodeset and with a 1 nS shunt (``rshunt=1e9``; the highest
-bias node, 148 kohm, moves by 0.015 percent), dynamic gmin stepping found the
-point of the failing states directly, in a fraction of the time. The
-transient fallback stays in the benches for a state where the stepping still
-fails.
+Three changes together found every point by gmin stepping, in every state
+of the five mismatch samples at slow_hot, with no transient fallback (states
+and noise, about 12 CPU minutes for the corner where the failing runs had taken
+59). Self-heating was turned off (the kit's ``selft=0``) on the HBTs that
+dissipate under about 1 mW, the level below which the kit's own default left
+it off: the modulator core (at most about 1 mW, in a dump pair at slow_hot),
+the detector's squarer and the LNA's cascode-bias diodes. A ``.nodeset`` on
+iref (0.9 V), added for a resistor-biased cascode that is gone, was removed,
+and the node shunt went from 10 fS to 1 nS (``rshunt=1e9``). The extraction cannot carry an
+instance parameter, so ``layout/reduce.py --hbt selft=0`` adds it to the
+extracted core's HBTs.
+
+The HBTs above 1 mW kept their self-heating at first, and it failed again:
+the detector's reference cells (1.3 to 1.5 mW each with det_en high) made one
+of six test-mode runs at slow_hot and one of fifteen ``states`` runs fail, and
+the LNA's amplifiers and references made two of three test-mode runs at
+slow_cold fail. Self-heating is now off on every HBT. Leaving it out of a
+full-code core device (a rise of about 10 K) moves its gm by about 3 percent
+at the same current. In the LNA's own bench, which converges either way, it
+moves the gain at 94 GHz by 0.14 to 0.43 dB and the noise figure by 0.06 to
+0.2 dB over the four corners, both in the amplifier's favour with it off, the
+stage current by 1 to 3 percent and mu not at all. The reference cells'
+warming in test mode is not simulated and is on the pending list.
+
+Even then, with 1 nS, gmin stepping failed in two states of one ``states``
+sample and in two test-mode transients of one sample at slow_cold, and the
+transient fallback took over. In the test-mode transients it handed over a
+point with both supplies at 75 percent (vcc 1.78 V), part-way up its ramp, so
+the readings drifted by 7 mV and the recovered phases were 71 degrees off;
+nothing but the figure showed it. The fallback is now switched off in every
+whole-circuit bench (and again after each ``reset``, which brings it back), so
+an operating point that the stepping cannot find fails the run. A 10 nS shunt
+(``rshunt=1e8``) let the stepping find the failing test-mode point directly,
+as did KLU; against 1 nS it moved the gain by 0.02 dB and the noise figure by
+0.002 dB, and the highest bias node (148 kohm) by 0.15 percent. With it, one
+other ``states`` sample at slow_cold failed in two states; gmin steps of 2
+instead of 10 (``gminfactor=2``) found them, and KLU did too, but ``.noise``
+cannot run with KLU, so every deck takes the smaller steps.
+
+I/Q network, second cut
+-----------------------
+
+The lumped all-pass network held its quadrature on coils against MIM and rppd,
+which move apart with the corners. It was replaced by a two-section RC
+polyphase network driven differentially: its quadrature error depends on the
+two RC products alone, any load equal on the four taps drops out, and a common
+shift of R or C only slides the error curve along frequency, so the poles
+(111.5 and 78.4 GHz) spread it over the band for RC from 0.83 to 1.19 times
+nominal. Shunt coils across opposite phases tune out the node capacitance and
+set the gain, not the quadrature. The rows ``iq_quadrature`` (3 degrees) and
+``iq_balance`` (0.4 dB) now gate at every corner, with and without the
+reference cells' tap load.
+
+LNA gain over the corners and mu
+--------------------------------
+
+The mean gain ran from 7.3 dB (slow_hot) to 30.7 dB (fast_cold), most of it in
+the LNA, whose references ran at another current density than the amplifiers,
+so their ratio moved with temperature and beta. The references now run at the
+amplifiers' density with scaled base and emitter resistance, each amplifier
+emitter has a bypassed resistor, and the output and interstage were retuned for
+a small spread. The low mu (1.05 near 26 GHz at every corner) came from the
+balun secondary's 1 ohm against the 50 ohm port, not from the amplifier; a
+small series loss in the secondary lifts it over 1.15 at every corner.
+
+Gain of the extracted core
+--------------------------
+
+The drawn core adds about 65 fF to each output node and its wiring to the
+bases, so the chain's gain fell by about 6 dB against the schematic core: at
+slow_hot the nominal mean gain went from 8.87 dB (schematic, ``states``
+nominal) to 2.67 dB (extracted). Shortening the output coils from 60 to 50 pH
+to retune for the extracted capacitance raised the nominal mean gain to
+9.99 dB at typical, 3.35 dB at slow_hot and 15.34 dB at fast_cold, but widened
+the spread above typical (fast_cold's worst sample went from 15.45 to
+16.23 dB), and an earlier retune to 34 to 46 pH took the band's rms phase
+error to 5.3 degrees. The coils stay at 60 pH; the mean gain row is met with
+1.84 dB at slow_hot (worst sample, ``states`` run with five samples).
+
+Mean gain spread
+----------------
+
+The project row ``mean_gain_spread`` bounds the mean gain at 6 dB above its
+typical nominal value (9.27 dB, extracted core). fast_cold's nominal is
+14.57 dB and mismatch adds up to 0.9 dB, so its worst sample reads 15.45 dB
+against 15.27. Three attempts are recorded: the LNA rework above (which took
+the spread from 23 dB to 12 dB end to end); a mirror of four times the area
+for the LNA's bias (15.44 dB, so the LNA's PMOS mirror is not the mismatch
+that moves it); and the 50 pH output coils (16.23 dB). The row stays on the
+pending list with its best figure.
+
+Test-mode levels and drift
+--------------------------
+
+The rebuilt reference path (reference cells built like a modulator axis and an
+AC-coupled squarer against a common-mode replica) gives a figure at every
+corner where the first one gave none. At the first drive, -52 dBm, the
+extracted core's lower gain left the squarer 3 mV peak where 7 to 10 mV was
+planned, the states read 0.07 mV on offsets of up to 100 mV from mismatch, and
+the reference alone read under 0.01 mV. The drive is now -44 dBm (7.6 mV peak
+at typical). The recovery fits a bias per reference (the reference tail loads
+the output, which adds a share of each state's own reading to the cross terms):
+at typical with three samples the fitted phases are within 0.9 to 1.8 degrees
+rms of AC and the unfitted ones 9 to 10 degrees. With four states the fit of
+three unknowns leaves one degree of freedom, so it can absorb a part of a real
+error; the unfitted figure is printed beside it.
+
+The last zero-code reading differs from the first by 1.8 to 10 percent of the
+I reference's own reading at typical (4 to 60 percent at -52 dBm). A drift
+common to the three runs cancels from the cross terms and enters only through
+each state's own reading, so the row ``testmode_zero_drift`` takes the mean
+state reading as its scale and the reference-scaled figure is printed beside
+it.

@@ -157,6 +157,20 @@ def test_main_end_to_end(tmp_path, capsys):
     assert "zero_drift_pct = 0.0000" in printed
 
 
+def test_drift_scales_by_state_and_by_reference(tmp_path):
+    vectors = [0.3 * cmath.exp(1j * math.radians(p)) for p in (22.5, 112.5, 202.5, 292.5)]
+    r_i = 0.5 * cmath.exp(1j * math.radians(70.0))
+    settings = (detector_readings(vectors, 0, drift=0.01), detector_readings(vectors, r_i, drift=-0.002),
+                detector_readings(vectors, 1j * r_i))
+    for name, values in zip(("off", "i", "q"), settings):
+        write_setting(tmp_path / f"testmode_{name}.dat", values)
+    write_ac(tmp_path, vectors)
+    result = recover.figures(tmp_path, 4)
+    # 0.01 against a state's own 0.8 * 0.3^2 = 0.072, and against the reference's 0.8 * 0.5^2 = 0.2
+    assert result["zero_drift_pct"] == pytest.approx(100 * 0.01 / 0.072, rel=1e-3)
+    assert result["zero_drift_ref_pct"] == pytest.approx(5.0, rel=1e-3)
+
+
 def test_missing_zero_code_run_is_refused(tmp_path):
     (off, ref_i, ref_q), vectors = three_settings([22.5, 112.5, 202.5, 292.5])
     for name, values in (("off", off), ("i", ref_i), ("q", ref_q)):

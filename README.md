@@ -3,20 +3,26 @@
 Cupel is a 4-bit active vector-modulator phase shifter with a low-noise input
 stage, for one receive channel of a 90 to 100 GHz phased array, on IHP SG13G2
 npn13G2 HBTs. A two-stage cascode LNA drives a lumped transformer balun, a
-lumped quadrature network splits the signal into I and Q, and a Gilbert-cell
+two-section RC polyphase network splits the signal into I and Q, and a Gilbert-cell
 vector modulator weights I and Q with signed 3-bit tail currents and sums them
 into a 100 ohm differential load. Each DAC steers its bit currents to the signal
 quad or to a dump pair on the same bases, so every axis carries full scale in
 every state and the I/Q network sees the same load whatever the code. A squaring
 detector on the output lets a production tester recover every state's phase at
-DC, and one SystemVerilog block decodes the state and sequences that test mode.
+DC: two reference cells, built like a modulator axis on the network's taps,
+add a known I or Q vector to the output, and an AC-coupled squarer on outp -
+outn reads the power. One SystemVerilog block decodes the state and sequences
+that test mode.
 
 ```
- rfin --[LNA: CE-CB x2]--[balun]--[I/Q network]--+--I--[I quad + dump]--+--> outp/outn (100 ohm)
-  50 ohm                                         +--Q--[Q quad + dump]--+        |
-                                                 +--I/Q taps--[coupler]--> [squaring detector + RC] --> detp/detn
+ rfin --[LNA: CE-CB x2]--[balun]--[I/Q RC polyphase]--+--I--[I quad A, B + dump]--+--> outp/outn (100 ohm)
+  50 ohm                                              +--Q--[Q quad A, B + dump]--+      |
+                                                      +--taps--[reference cells I, Q]-+      |
+                                                                                  [AC-coupled squarer
+                                                                                   + common-mode replica
+                                                                                   + RC filter] --> detp/detn
  iref (PTAT) --> bias mirrors     [DAC I][DAC Q] sg13_hv, current steering, sign commutation
- clk, rst_n, state[3:0], test_en, quadrants --> cupel_ctrl --> kit buffers --> level shifters --> DAC bits
+ clk, rst_n, state[3:0], test_en, quadrants --> cupel_ctrl --> kit inverters --> level shifters --> DAC bits, refsel
 ```
 
 ## Results
@@ -58,19 +64,29 @@ suspect for the fast_cold phase miss. The misses stay on the pending list.
 ## Running it
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its
-XSPICE code models, Icarus Verilog, Python 3 with the packages in
-`requirements.txt`, and `signoff`, the project's sign-off tool, which judges the
-benches against the specification. Only a `SIGNOFF PASS` is signed off.
+XSPICE code models and OSDI, Icarus Verilog, KLayout's Python module, Python 3
+with the packages in `requirements.txt`, and `signoff`, the project's sign-off
+tool, which judges the benches, the drawn core and the pending list against the
+specification. Only a `SIGNOFF PASS` is signed off; while `signoff/pending`
+holds a row the best verdict is `SIGNOFF OPEN`.
 
 ```
+python3 -m pip install -r requirements.txt   # set-up
 make states              # 16 states, 90 to 100 GHz, gain, phase, rms errors and noise figure
+make drive               # gain and phase shift against input power at 94 GHz
+make testmode            # the test-mode readings and recovered phases, three mismatch samples
+make core-gds            # draw the vector-modulator core, build/gds/vmcore.gds
 make check               # unit and logic tests, then signoff run on each configuration
 ```
 
 `make states CORNER=slow_hot` picks another corner (typical, slow_hot,
-slow_cold, fast_cold). `make drive`, `make testmode` and `make function` run
-those benches, and `make tables` makes the fT and gm/ID tables that the devices
-were sized from. `.ci/run` installs what the tests need and runs `make check`.
+slow_cold, fast_cold, or slow and fast for both of a kind). `make function`
+runs the whole-circuit transient, `make crossed` the block benches at the
+crossed corners of `doc/corners.rst`, `make core-netlist` extracts the drawn
+core and merges its parallel units for simulation, and `make tables` makes
+the fT and gm/ID tables that the devices were sized from. `.ci/run` installs
+what the tests need and runs `make check`. `make model` stops with an error
+until the Verilog-A model is written.
 
 ## Layout of the project
 
@@ -80,10 +96,12 @@ were sized from. `.ci/run` installs what the tests need and runs `make check`.
 | `benches/` | ngspice testbenches, the co-simulation block and the generated code table |
 | `rtl/` | `cupel_ctrl`, the state decoder and test-mode sequencer |
 | `cupel/` | measurements (rms errors, noise figure, phase recovery, P1dB) run as post scripts |
+| `layout/` | the KLayout script that draws `vmcore`, and the merge of its extracted units |
+| `corners/` | the crossed-corner configuration, run outside CI |
 | `tables/` | fT and gm/ID table decks |
 | `tests/` | pytest and Icarus tests, their cases and the planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures and plots |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design failures, crossed corners and plots |
 
 ## Benches
 
@@ -92,12 +110,14 @@ were sized from. `.ci/run` installs what the tests need and runs `make check`.
 | `states` | one instance stepped through the 16 states, AC from 90 to 100 GHz in 1 GHz steps | `rms_phase_deg`, `rms_gain_db`, `mean_gain_db`, `s11_db` |
 | `noise` | .noise at 94 GHz for each state, 290 K source, noiseless load | `nf_db` and each block's share |
 | `function` | 34.5 ns transient of the whole circuit with the control logic in Icarus stepping all 16 states | `states_ok`, `power_mw` |
-| `testmode` | three 16.6 ns transients (reference off, I, Q) with the sequencer in quadrants mode, and AC of the same four states | `phase_rms_deg`, `zero_drift_pct` |
+| `testmode` | three 16.6 ns transients (reference off, I, Q) at -42 dBm with the sequencer in quadrants mode, then one run of AC points of the same four states and of the zero code with each reference | `phase_rms_deg`, `zero_drift_pct`, `feedthrough_pct` |
 | `drive` | eight input levels, each its own 3 ns transient, and one level again at 6 ns | `p1db_dbm`, `length_check_db` |
 | `stability` | LNA two-port from 1 to 300 GHz, and the interstage reflection product | `mu_min`, `interstage_encirclements` |
 | `dc` | operating points with the detector off and on for each reference | `vce_max_v`, `vbe_reverse_max_v`, `vm_vcb_min_v` |
-| `gtable`, `iqgen`, `levelshift` | block benches that project rows use, so CI runs them | code-table ratios, quadrature, shifter delay |
-| `lna`, `detector`, `ctrl` | block benches for design work, which `signoff run` skips because no row uses them | printed by `signoff sim` |
+| `detector` | the detector block: reference against feedthrough, tap loads, filter, square law at 18 mV, common-mode error, settling | `cm_error_pct`, `square_law_error_pct`, `filter_tau_ps`, `settle_ps` |
+| `gtable`, `iqgen`, `levelshift`, `lna` | block benches that project rows use | code-table ratios, quadrature, shifter delay, LNA match |
+| `core` | the drawn core alone, extracted, 16 states (`signoff/vmcore.toml`) | `rms_phase_deg` |
+| `ctrl` | the logic's outputs through the kit inverters, for design work | printed by `signoff sim` |
 | `logic` | Icarus self-checking bench and reset test of `cupel_ctrl` | `failures`, `reset_unknowns` |
 
 The transient benches take 1 ps steps and a reltol of 3e-3. Both shift the
@@ -105,8 +125,24 @@ absolute phase of the 94 GHz output but move the phase between two states by
 less than half a degree, and every transient figure is relative. The test-mode
 bench is a command (`cupel/testmode.py`) rather than a plain deck, because
 d_cosim cannot restart Icarus for a second analysis in one ngspice session. It
-runs each transient and each AC point as its own ngspice run of the same netlist
-and seed.
+runs each transient as its own ngspice run of the same netlist and seed, and
+the AC points in one more run with the logic's instance held in reset.
+
+Every deck runs with a 10 nS shunt on each node and dynamic gmin steps of 2,
+and with ngspice's transient operating-point fallback switched off, so an
+operating point that the stepping cannot find fails the run instead of
+handing over a wrong one. Self-heating is off on every HBT; the design failure
+"Operating point of the whole circuit" gives why and what it moves.
+
+## The drawn core
+
+`layout/vmcore.py` draws `vmcore` (both quads with their dump pairs and both
+DACs) from the kit's PCells in common centroid, 24,536 um2, and `signoff run
+signoff/vmcore.toml` checks DRC, LVS and the extracted core's 16-state row at
+every corner with five samples. The whole-circuit benches read the extracted
+core (`make core-netlist`) and every other block's schematic.
+
+![vmcore layout](doc/plots/vmcore.png)
 
 ## Run time
 
