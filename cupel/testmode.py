@@ -96,13 +96,39 @@ def compose(body, header, netlist, stdcells, params, control):
     return f"{title}\n.include {header}\n.include {netlist}\n.include {stdcells}\n{rest}\n{control}.end\n"
 
 
-def simulate(folder, name, text):
+OP_FAILED = "The operating point could not be simulated successfully"
+OPTRAN_OFF = "optran 1 1 1 0 0 0\n"
+
+
+def run_deck(folder, name, text, runner=subprocess.run):
+    """One ngspice run; its log, and whether it failed and whether at the operating point."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "simulation(s) aborted" in result.stdout:
-        raise DataError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
+    result = runner(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = result.returncode != 0 or "simulation(s) aborted" in log
+    return failed, OP_FAILED in log
+
+
+def simulate(folder, name, text, runner=subprocess.run):
+    """Run a deck; where gmin and source stepping find no operating point, run it once more with KLU.
+
+    The stepping fails in some mismatch samples and not in others, and any small
+    change of its path finds the point. KLU solves the same equations, so a point
+    that it finds is the same operating point; the transient fallback, which is not,
+    stays off in both runs. Returns the number of such second runs, 0 or 1.
+    """
+    failed, at_op = run_deck(folder, name, text, runner)
+    if not failed:
+        return 0
+    if at_op and OPTRAN_OFF in text:
+        retry = text.replace(OPTRAN_OFF, OPTRAN_OFF + "option klu\n")
+        failed, _ = run_deck(folder, f"{name}_klu", retry, runner)
+        if not failed:
+            return 1
+        name = f"{name}_klu"
+    raise DataError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
 
 
 def ac_deck(body, header, netlist, stdcells, runs):
@@ -127,15 +153,16 @@ def main():
         sys.exit(f"testmode: {missing} is not set")
     body = BODY.read_text()
 
+    retries = 0
     try:
         for setting, value in SETTINGS.items():
             params = f".param ref_setting={value} ac_run=0 state=0"
             control = TRANSIENT.format(stop=STOP_NS, output=f"testmode_{setting}.dat")
-            simulate(folder, f"testmode_{setting}", compose(body, header, netlist, stdcells, params, control))
+            retries += simulate(folder, f"testmode_{setting}", compose(body, header, netlist, stdcells, params, control))
         runs = [(f"testmode_ac_{k}", 0, state) for k, state in enumerate(AC_STATES)]
         # both codes at zero: the feedthrough, and each reference on its own
         runs += [(f"testmode_ac_zero_{setting}", value, ZERO_CODES) for setting, value in SETTINGS.items()]
-        simulate(folder, "testmode_ac", ac_deck(body, header, netlist, stdcells, runs))
+        retries += simulate(folder, "testmode_ac", ac_deck(body, header, netlist, stdcells, runs))
 
         result = recover.figures(folder, len(AC_STATES))
     except DataError as error:
@@ -143,6 +170,7 @@ def main():
 
     recover.report(result)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print_figure("op_klu_runs", retries, unit_digits=0)
     print_figure("ngspice_cpu_s", usage.ru_utime + usage.ru_stime, unit_digits=1)
 
 

@@ -105,7 +105,7 @@ locked ``slow_cold`` corner, and fast and cold at high supply is the locked
      - 0.19 dB
      - 0.21 dB
      - 0.19 dB
-   * - mean gain at 94 GHz (``mean_gain``, 0 dB; ``mean_gain_spread``, 15.5 dB)
+   * - mean gain at 94 GHz (``mean_gain``, 0 dB; ``mean_gain_spread``, 15.47 dB)
      - 11.06 dB
      - 3.27 dB
      - 15.15 dB
@@ -116,7 +116,7 @@ locked ``slow_cold`` corner, and fast and cold at high supply is the locked
 
 Nothing stopped working and no row was missed at these crossings. The
 closest is the mean gain with slow passives and fast HBTs, 15.15 dB against
-the 15.5 dB of ``mean_gain_spread``, 0.35 dB from it at the nominal point;
+the 15.47 dB of ``mean_gain_spread``, 0.32 dB from it at the nominal point;
 with the up to 0.9 dB that mismatch adds at fast_cold it would likely miss, as
 fast_cold's worst sample does (on the pending list). The crossings are not
 kept as rows: no block needed a repair there, and the mean gain case is the

@@ -333,7 +333,12 @@ as did KLU; against 1 nS it moved the gain by 0.02 dB and the noise figure by
 0.002 dB, and the highest bias node (148 kohm) by 0.15 percent. With it, one
 other ``states`` sample at slow_cold failed in two states; gmin steps of 2
 instead of 10 (``gminfactor=2``) found them, and KLU did too, but ``.noise``
-cannot run with KLU, so every deck takes the smaller steps.
+cannot run with KLU, so every deck takes the smaller steps. In the first
+clean-clone CI run with these options one test-mode transient (slow_cold,
+sample 3, reference from Q) still found no point. The test-mode bench, a
+command, now runs a deck whose stepping fails once more with KLU, which solves
+the same equations and found that point, and prints how many runs needed it
+(``op_klu_runs``); the plain decks have no such second run.
 
 I/Q network, second cut
 -----------------------
@@ -373,19 +378,23 @@ to retune for the extracted capacitance raised the nominal mean gain to
 the spread above typical (fast_cold's worst sample went from 15.45 to
 16.23 dB), and an earlier retune to 34 to 46 pH took the band's rms phase
 error to 5.3 degrees. The coils stay at 60 pH; the mean gain row is met with
-1.84 dB at slow_hot (worst sample, ``states`` run with five samples).
+2.23 dB at slow_hot (sample 3, closing CI run). These figures had
+self-heating on in the LNA, which made the gain 0.14 to 0.43 dB lower.
 
 Mean gain spread
 ----------------
 
 The project row ``mean_gain_spread`` bounds the mean gain at 6 dB above its
-typical nominal value (9.27 dB, extracted core). fast_cold's nominal is
-14.57 dB and mismatch adds up to 0.9 dB, so its worst sample reads 15.45 dB
-against 15.27. Three attempts are recorded: the LNA rework above (which took
-the spread from 23 dB to 12 dB end to end); a mirror of four times the area
-for the LNA's bias (15.44 dB, so the LNA's PMOS mirror is not the mismatch
-that moves it); and the 50 pH output coils (16.23 dB). The row stays on the
-pending list with its best figure.
+typical nominal value, 9.47 dB in the final circuit (extracted core,
+self-heating off), so at 15.47 dB. fast_cold's nominal is 14.7 dB and mismatch
+adds up to 0.9 dB, so its worst sample reads 15.58 dB (closing CI run). Three
+attempts are recorded, each measured against the typical nominal of its own
+circuit: the LNA rework above, which took the spread from 23 dB to 12 dB end
+to end; a mirror of four times the area for the LNA's bias, which moved
+fast_cold's worst sample from 15.45 to 15.44 dB against 15.27 (self-heating
+on), so the LNA's PMOS mirror is not the mismatch that moves it; and 50 pH
+output coils, which raised typical to 9.99 dB and fast_cold's worst sample to
+16.23 dB, 6.2 dB over. The row stays on the pending list.
 
 Test-mode levels and drift
 --------------------------
@@ -395,17 +404,27 @@ AC-coupled squarer against a common-mode replica) gives a figure at every
 corner where the first one gave none. At the first drive, -52 dBm, the
 extracted core's lower gain left the squarer 3 mV peak where 7 to 10 mV was
 planned, the states read 0.07 mV on offsets of up to 100 mV from mismatch, and
-the reference alone read under 0.01 mV. The drive is now -44 dBm (7.6 mV peak
-at typical). The recovery fits a bias per reference (the reference tail loads
-the output, which adds a share of each state's own reading to the cross terms):
-at typical with three samples the fitted phases are within 0.9 to 1.8 degrees
-rms of AC and the unfitted ones 9 to 10 degrees. With four states the fit of
-three unknowns leaves one degree of freedom, so it can absorb a part of a real
-error; the unfitted figure is printed beside it.
+the reference alone read under 0.01 mV. At -44 dBm the slow_hot readings, under
+0.1 mV, were still settling from the 2 mV glitch that each code change puts on
+the detector, and two of three samples came to 6.0 and 6.6 degrees. The drive
+is now -42 dBm (9.6 mV peak at typical), and the worst sample is 4.5 degrees
+(slow_hot, sample 3, closing CI run).
 
-The last zero-code reading differs from the first by 1.8 to 10 percent of the
-I reference's own reading at typical (4 to 60 percent at -52 dBm). A drift
-common to the three runs cancels from the cross terms and enters only through
-each state's own reading, so the row ``testmode_zero_drift`` takes the mean
-state reading as its scale and the reference-scaled figure is printed beside
-it.
+The recovery fits a bias per reference (the reference tail loads the output,
+which adds a share of each state's own reading to the cross terms). The fitted
+phases are within 1.1 to 4.5 degrees rms of AC and the unfitted ones within
+3.0 to 4.8 degrees. With four states the fit of three unknowns leaves one
+degree of freedom, so it can absorb a part of a real error; the unfitted figure
+is printed beside it.
+
+The last zero-code reading differs from the first. A drift common to the three
+runs cancels from the cross terms and enters only through each state's own
+reading, so the row ``testmode_zero_drift`` takes the mean state reading as its
+scale, and the share of the I reference's own reading is printed beside it.
+At -42 dBm it is 0.13 to 0.81 percent at typical, slow_cold and fast_cold, and
+8.3 and 10.4 percent in two of three samples at slow_hot, the same two whose
+readings still move by 14 to 18 percent inside their windows. The glitches
+come with the code changes; the likely path, not yet checked by a run, is the
+output's common-mode step at each change through the squarer's mismatch
+(offsets of tens of mV), which would turn it into a differential step. Three drive
+levels are recorded (-52, -44 and -42 dBm); the row stays on the pending list.

@@ -37,3 +37,59 @@ def test_body_without_parameter_line_fails():
     body = testmode.BODY.read_text().replace(".param ref_setting=0 ac_run=0 state=0", "")
     with pytest.raises(DataError):
         deck(body)
+
+
+class FakeRun:
+    """Stands in for subprocess.run: each call returns the next (returncode, stdout) and keeps the deck."""
+
+    def __init__(self, outcomes):
+        self.outcomes = list(outcomes)
+        self.decks = []
+
+    def __call__(self, command, cwd, capture_output, text):
+        self.decks.append((cwd / command[-1]).read_text())
+        code, out = self.outcomes.pop(0)
+
+        class Result:
+            returncode = code
+            stdout = out
+            stderr = ""
+        return Result()
+
+
+OP_FAIL = (1, "Error: The operating point could not be simulated successfully.\ntran simulation(s) aborted\n")
+DECK = ".control\nset num_threads=1\noptran 1 1 1 0 0 0\ntran 1p 1n\n.endc\n"
+
+
+def test_run_that_converges_is_not_repeated(tmp_path):
+    fake = FakeRun([(0, "ok\n")])
+    assert testmode.simulate(tmp_path, "run", DECK, runner=fake) == 0
+    assert len(fake.decks) == 1
+
+
+def test_failed_operating_point_is_run_again_with_klu(tmp_path):
+    fake = FakeRun([OP_FAIL, (0, "ok\n")])
+    assert testmode.simulate(tmp_path, "run", DECK, runner=fake) == 1
+    assert "option klu" not in fake.decks[0]
+    # KLU comes right after the fallback is switched off, and the fallback stays off
+    assert "optran 1 1 1 0 0 0\noption klu\ntran" in fake.decks[1]
+    assert (tmp_path / "run_klu.log").is_file()
+
+
+def test_second_failure_fails(tmp_path):
+    fake = FakeRun([OP_FAIL, OP_FAIL])
+    with pytest.raises(DataError, match="run_klu"):
+        testmode.simulate(tmp_path, "run", DECK, runner=fake)
+
+
+def test_other_failure_is_not_repeated(tmp_path):
+    fake = FakeRun([(1, "Error: timestep too small\ntran simulation(s) aborted\n")])
+    with pytest.raises(DataError, match="run"):
+        testmode.simulate(tmp_path, "run", DECK, runner=fake)
+    assert len(fake.decks) == 1
+
+
+def test_aborted_analysis_with_zero_exit_fails(tmp_path):
+    fake = FakeRun([(0, "ac simulation(s) aborted\n")])
+    with pytest.raises(DataError):
+        testmode.simulate(tmp_path, "run", DECK, runner=fake)

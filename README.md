@@ -28,38 +28,61 @@ that test mode.
 ## Results
 
 Every figure below is from the closing `signoff run signoff/cupel.toml` of
-`.ci/run` on a clean clone of commit 9dbb00a. All of them are from the
-schematic (every block as transistors, wire loads estimated with `cparasitic`),
-at the four locked corners with the mismatch samples that each row asks for,
-and each is the worst over corners and samples. Nothing is extracted yet,
-because the core is not drawn. Only a `SIGNOFF PASS` is signed off, and while
-`signoff/pending` holds a row the verdict is at best `SIGNOFF OPEN`.
+`.ci/run` on a clean clone of commit @COMMIT@. The vector-modulator core is its
+drawn layout, extracted (`make core-netlist`); every other block is its
+schematic, with wire loads estimated with `cparasitic`. Each figure is the worst
+over the four locked corners and the mismatch samples that its row asks for.
+Only a `SIGNOFF PASS` is signed off, and while `signoff/pending` holds a row the
+verdict is at best `SIGNOFF OPEN`.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| rms phase error, 90 to 100 GHz | at most 8 deg | 8.26 deg, missed | fast_cold, sample 2 (2.2 deg at typical) |
-| rms gain error, 90 to 100 GHz | at most 1.2 dB | 0.65 dB | slow_cold, sample 5 |
-| mean gain at 94 GHz | at least 0 dB | 7.3 dB | slow_hot, sample 1 (up to 30.7 dB at fast_cold) |
-| input S11, 90 to 100 GHz | at most -6 dB | -8.4 dB | slow_cold, sample 5 |
-| noise figure at 94 GHz, state mean | at most 11 dB | 8.68 dB | slow_hot, sample 1 |
-| test-mode phases against AC, four states | within 6 deg rms | no figure, the recovery fails | every corner (see `doc/failures.rst`) |
-| supply power, detector off | at most 100 mW | 51.7 mW | typical, from the function transient |
+| rms phase error, 90 to 100 GHz | at most 8 deg | 3.83 deg | slow_cold, sample 4 (3.40 deg at typical, nominal) |
+| rms gain error, 90 to 100 GHz | at most 1.2 dB | 0.32 dB | fast_cold, sample 4 |
+| mean gain at 94 GHz | at least 0 dB | 2.23 dB | slow_hot, sample 3 (up to 15.58 dB at fast_cold) |
+| input S11, 90 to 100 GHz | at most -6 dB | -9.0 dB | fast_cold, sample 1 |
+| noise figure at 94 GHz, state mean | at most 11 dB | 8.11 dB | slow_hot, sample 3 |
+| test-mode phases against AC, four states | within 6 deg rms | @TM_PHASE@ | @TM_WHERE@ |
+| supply power, detector off | at most 100 mW | 64.4 mW | typical, from the function transient |
 | function, 16 states in transient | 16 | 16 | every corner |
-| LNA stability, least mu, 1 to 300 GHz | at least 1 | 1.052 | fast_cold |
+| LNA stability, least mu, 1 to 300 GHz | at least 1 | 1.174 | fast_cold |
 | model against transistors | within 1.5 deg | not built yet | |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus |
 | flow slack and violations | | not built yet | |
-| input P1dB (stretch) | at least -25 dBm | -26.4 dBm, missed | typical |
-| rms phase error at typical (stretch) | at most 5 deg | 2.22 deg | typical |
+| input P1dB (stretch) | at least -25 dBm | -23.7 dBm | typical |
+| rms phase error at typical (stretch) | at most 5 deg | 3.40 deg | typical, nominal |
 
-The project adds its own rows. The largest HBT Vce is 1.33 V (limit 1.5 V,
-fast_cold) with the detector off and on for each reference, no HBT is reverse
-biased, the LNA's interstage reflection product does not encircle 1 at any
-corner, and one drive level repeated at twice the run length moves by 0.009 dB
-(limit 0.2 dB). The level shifter misses its 0.5 ns with 0.85 ns at slow_hot.
-The I/Q network alone meets its 3 degree target at typical (1.8 degrees) but
-not at the other corners (8.6 degrees at slow_cold), and it is the first
-suspect for the fast_cold phase miss. The misses stay on the pending list.
+The project's own rows, from the same run:
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| largest HBT Vce, detector off and on | at most 1.5 V | 1.418 V | slow_hot |
+| reverse Vbe of any HBT | at most 1 V | 0 V | every corner |
+| level-shifter delay, vcc at both ends | at most 0.5 ns | 0.421 ns | slow_hot |
+| LNA interstage encirclements | 0 | 0 | every corner |
+| drive run-length check | at most 0.2 dB | 0.004 dB | typical |
+| I/Q quadrature error, with and without the reference load | at most 3 deg | 1.16 deg | slow_hot |
+| I/Q amplitude imbalance | at most 0.4 dB | 0.089 dB | fast_cold |
+| mean gain over its typical nominal (9.47 dB) + 6 dB | at most 15.47 dB | 15.58 dB, missed | fast_cold, sample 4 (pending) |
+| LNA least mu, margin | at least 1.15 | 1.174 | fast_cold |
+| LNA input match with the real load | at most -6 dB | -9.9 dB | fast_cold |
+| test-mode zero-code feedthrough, share of a state | at most 2 % | @TM_FEED@ | @TM_FEED_WHERE@ |
+| test-mode zero-code drift, share of a state reading | at most 1 % | @TM_DRIFT@, missed | @TM_DRIFT_WHERE@ (pending) |
+| squarer common-mode error | at most 1 % | 0.27 % | slow_cold |
+| squarer square-law error at 18 mV | at most 1 % | 0.049 % | slow_cold |
+| detector filter time constant | at most 100 ps | 75 ps | slow_hot |
+| detector settling | at most 1.6 ns | 370 ps | slow_hot |
+| core alone, extracted, rms phase error (`signoff/vmcore.toml`) | at most 8 deg | @CORE@ | @CORE_WHERE@ |
+
+Self-heating is off on every HBT (see "Operating point of the whole circuit"
+in `doc/failures.rst`); in the LNA's own bench that makes the gain 0.14 to
+0.43 dB and the noise figure 0.06 to 0.2 dB better than with it on. Two
+project rows are missed and stay on the pending list with three recorded
+attempts each: the mean gain at fast_cold's worst sample is 0.11 dB over its
+bound, and at slow_hot the test-mode readings are still settling from the code
+changes in two of three samples. The reference cells' warming in test mode is
+not simulated (pending). The crossed corners of `doc/corners.rst` missed no
+row.
 
 ## Running it
 
