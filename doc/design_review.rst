@@ -167,7 +167,8 @@ that run). Its findings were taken into the second round of design work.
        PMOS latch whose gates sit on the near end of 350 ohm from each
        pull-down. 0.42 ns at slow_hot with vcc at both ends of its range. The
        reference selects use a static 6-device shifter.
-     - Project row ``levelshift_delay``; CI CPU minutes in the README.
+     - Project row ``levelshift_delay`` at every corner, 0.421 ns at
+       slow_hot in the closing CI run; CI CPU minutes in the README. Exists.
    * - DR14
      - CI took 343 CPU minutes, about 170 minutes on a 2-core machine, over
        CI's 120-minute limit.
@@ -180,7 +181,8 @@ that run). Its findings were taken into the second round of design work.
        found by gmin stepping in every state (see the design failure
        "Operating point of the whole circuit"), where a transient fallback
        had cost up to a minute a state.
-     - CPU minutes and wall clock of the clean-clone CI run, in the README.
+     - CPU minutes and wall clock of the clean-clone CI run, in the README:
+       191 CPU minutes and 26 minutes of wall clock on 8 cores. Exists.
 
 Review of the revised reference path
 ------------------------------------

@@ -28,7 +28,7 @@ that test mode.
 ## Results
 
 Every figure below is from the closing `signoff run signoff/cupel.toml` of
-`.ci/run` on a clean clone of commit @COMMIT@. The vector-modulator core is its
+`.ci/run` on a clean clone of commit 7ef9dbf. The vector-modulator core is its
 drawn layout, extracted (`make core-netlist`); every other block is its
 schematic, with wire loads estimated with `cparasitic`. Each figure is the worst
 over the four locked corners and the mismatch samples that its row asks for.
@@ -42,7 +42,7 @@ verdict is at best `SIGNOFF OPEN`.
 | mean gain at 94 GHz | at least 0 dB | 2.23 dB | slow_hot, sample 3 (up to 15.58 dB at fast_cold) |
 | input S11, 90 to 100 GHz | at most -6 dB | -9.0 dB | fast_cold, sample 1 |
 | noise figure at 94 GHz, state mean | at most 11 dB | 8.11 dB | slow_hot, sample 3 |
-| test-mode phases against AC, four states | within 6 deg rms | @TM_PHASE@ | @TM_WHERE@ |
+| test-mode phases against AC, four states | within 6 deg rms | 4.54 deg | slow_hot, sample 3 (1.09 to 2.27 deg at the other corners) |
 | supply power, detector off | at most 100 mW | 64.4 mW | typical, from the function transient |
 | function, 16 states in transient | 16 | 16 | every corner |
 | LNA stability, least mu, 1 to 300 GHz | at least 1 | 1.174 | fast_cold |
@@ -66,13 +66,13 @@ The project's own rows, from the same run:
 | mean gain over its typical nominal (9.47 dB) + 6 dB | at most 15.47 dB | 15.58 dB, missed | fast_cold, sample 4 (pending) |
 | LNA least mu, margin | at least 1.15 | 1.174 | fast_cold |
 | LNA input match with the real load | at most -6 dB | -9.9 dB | fast_cold |
-| test-mode zero-code feedthrough, share of a state | at most 2 % | @TM_FEED@ | @TM_FEED_WHERE@ |
-| test-mode zero-code drift, share of a state reading | at most 1 % | @TM_DRIFT@, missed | @TM_DRIFT_WHERE@ (pending) |
+| test-mode zero-code feedthrough, share of a state | at most 2 % | 1.83 % | slow_hot, sample 1 |
+| test-mode zero-code drift, share of a state reading | at most 1 % | 10.4 %, missed | slow_hot, sample 1 (0.13 to 0.81 % at the other corners) (pending) |
 | squarer common-mode error | at most 1 % | 0.27 % | slow_cold |
 | squarer square-law error at 18 mV | at most 1 % | 0.049 % | slow_cold |
 | detector filter time constant | at most 100 ps | 75 ps | slow_hot |
 | detector settling | at most 1.6 ns | 370 ps | slow_hot |
-| core alone, extracted, rms phase error (`signoff/vmcore.toml`) | at most 8 deg | @CORE@ | @CORE_WHERE@ |
+| core alone, extracted, rms phase error (`signoff/vmcore.toml`) | at most 8 deg | 4.49 deg | fast_cold, sample 5 |
 
 Self-heating is off on every HBT (see "Operating point of the whole circuit"
 in `doc/failures.rst`); in the LNA's own bench that makes the gain 0.14 to
@@ -169,8 +169,17 @@ core (`make core-netlist`) and every other block's schematic.
 
 ## Run time
 
-One function run at slow_cold took 10.8 minutes of wall clock on this machine
-with four other simulations running beside it. The whole `.ci/run` of commit
-9dbb00a took 50 minutes of wall clock and 320 CPU minutes on 8 cores, most of
-it in the twelve test-mode runs (three transients each) and the four function
-runs. That is over the 30-minute aim and inside the 120-minute limit.
+The closing `.ci/run` on a clean clone of commit 7ef9dbf, with an empty HOME,
+took 26 minutes 20 seconds of wall clock and 191 CPU minutes (189.8 user, 1.6
+system) on 8 cores. Most of it is the twelve test-mode runs (three 16.6 ns
+transients and one AC run each, about 9 CPU minutes a run; one of them ran its
+Q transient a second time with KLU), the twenty `states` and twenty `noise`
+runs, and the four function runs. On a 2-core machine that is about 96 minutes
+of simulation, inside CI's 120 minutes. The earlier CI took 343 CPU minutes;
+what brought it down: the test-mode AC points share one ngspice run, the
+kit's inverters replace the buffers after the bridges, the level shifters have
+8 devices where they had 16, the transients save only the nodes they measure,
+the circuit faults aim at the LNA bench and the core bench, and the operating
+point comes from gmin stepping in every state where a transient fallback had
+taken up to a minute a state. One test-mode transient alone takes 161 CPU
+seconds on an idle machine and about 205 with all 8 cores busy.
