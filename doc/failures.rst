@@ -428,3 +428,13 @@ come with the code changes; the likely path, not yet checked by a run, is the
 output's common-mode step at each change through the squarer's mismatch
 (offsets of tens of mV), which would turn it into a differential step. Three drive
 levels are recorded (-52, -44 and -42 dBm); the row stays on the pending list.
+
+Input P1dB
+----------
+
+The stretch row asks for an input P1dB of -25 dBm or more at typical. The
+first LNA compressed at -26.4 dBm (``drive``, earlier CI run). The LNA rework
+for the corner spread (references at the amplifiers' current density, bypassed
+emitter resistors, retuned interstage and output) was the one attempt, and
+without a change aimed at compression it gives -23.69 dBm (``drive``, closing
+CI run, typical, schematic blocks with the extracted core).
