@@ -25,11 +25,16 @@ AC_STATES = (1, 5, 9, 13)
 ZERO_CODES = -1
 STOP_NS = 16.6
 
-# The configuration's 1 nS node shunt reaches these decks through the corner header.
+# The configuration's operating-point options (node shunt, gmin steps) reach these
+# decks through the corner header. ngspice's transient operating point is switched off
+# in every deck, and again after each reset, which brings it back; a retry with KLU
+# (simulate) finds the decks by this line.
+OP_FAILED = "The operating point could not be simulated successfully"
+OPTRAN_OFF = "optran 1 1 1 0 0 0\n"
+
 TRANSIENT = """.control
 set num_threads=1
-optran 1 1 1 0 0 0
-save v(detp) v(detn) v(reading4) v(reading3) v(reading2) v(reading1) v(reading0)
+""" + OPTRAN_OFF + """save v(detp) v(detn) v(reading4) v(reading3) v(reading2) v(reading1) v(reading0)
 tran 1p {stop}n 0 1p
 let detector = v(detp) - v(detn)
 let code = 16*(v(reading4) gt 0.6) + 8*(v(reading3) gt 0.6) + 4*(v(reading2) gt 0.6) + 2*(v(reading1) gt 0.6) + (v(reading0) gt 0.6)
@@ -67,8 +72,7 @@ r_reading0 reading0 vss {r_low}
 AC_CASE = """alterparam ref_setting = {setting}
 alterparam state = {state}
 reset
-optran 1 1 1 0 0 0
-ac lin 1 94e9 94e9
+""" + OPTRAN_OFF + """ac lin 1 94e9 94e9
 let gain = v(outp) - v(outn)
 wrdata {output} gain
 """
@@ -94,10 +98,6 @@ def compose(body, header, netlist, stdcells, params, control):
     rest = inline(PARAMS.sub(params, rest))
     rest = re.sub(r"^\.end\s*$", "", rest, flags=re.M)
     return f"{title}\n.include {header}\n.include {netlist}\n.include {stdcells}\n{rest}\n{control}.end\n"
-
-
-OP_FAILED = "The operating point could not be simulated successfully"
-OPTRAN_OFF = "optran 1 1 1 0 0 0\n"
 
 
 def run_deck(folder, name, text, runner=subprocess.run):
@@ -136,7 +136,7 @@ def ac_deck(body, header, netlist, stdcells, runs):
     cases = "".join(AC_CASE.format(setting=setting, state=state, output=f"{name}.dat")
                     for name, setting, state in runs)
     params = f".param ref_setting=0 ac_run=1 state={runs[0][2]}"
-    control = f"{LOGIC_HELD}.control\nset num_threads=1\noptran 1 1 1 0 0 0\n{cases}.endc\n"
+    control = f"{LOGIC_HELD}.control\nset num_threads=1\n{OPTRAN_OFF}{cases}.endc\n"
     deck, count = LOGIC_INSTANCE.subn(r"\1cupel_logic_held", compose(body, header, netlist, stdcells, params, control))
     if count != 1:
         raise DataError(f"{BODY.name}: {count} instances of cupel_logic, expected one")

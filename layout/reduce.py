@@ -48,14 +48,23 @@ def logical_lines(text):
     return lines
 
 
-def parse_mos(line):
-    """Name, terminals, model and parameters of a MOS subcircuit call, or None for any other line."""
+def device_call(line):
+    """Fields and positional fields (four terminals and the model) of a four-terminal subcircuit call, or None."""
     fields = line.split()
     if len(fields) < 6 or not fields[0][0] in "xX":
         return None
     positional = [field for field in fields[1:] if "=" not in field]
-    if len(positional) != 5 or positional[4].lower() not in MOS_MODELS:
+    if len(positional) != 5:
         return None
+    return fields, positional
+
+
+def parse_mos(line):
+    """Name, terminals, model and parameters of a MOS subcircuit call, or None for any other line."""
+    call = device_call(line)
+    if call is None or call[1][4].lower() not in MOS_MODELS:
+        return None
+    fields, positional = call
     params = {}
     for field in fields[1:]:
         if "=" in field:
@@ -68,12 +77,10 @@ def parse_mos(line):
 
 def hbt_with(line, extra):
     """An npn13g2 call with the parameters of `extra` that it does not set, or the line as it is."""
-    fields = line.split()
-    if not extra or len(fields) < 6 or fields[0][0] not in "xX":
+    call = device_call(line) if extra else None
+    if call is None or call[1][4].lower() != "npn13g2":
         return line
-    positional = [field for field in fields[1:] if "=" not in field]
-    if len(positional) != 5 or positional[4].lower() != "npn13g2":
-        return line
+    fields = call[0]
     present = {field.partition("=")[0].lower() for field in fields if "=" in field}
     return " ".join(fields + [f"{key}={text}" for key, text in extra.items() if key not in present])
 
