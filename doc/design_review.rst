@@ -182,7 +182,7 @@ that run). Its findings were taken into the second round of design work.
        "Operating point of the whole circuit"), where a transient fallback
        had cost up to a minute a state.
      - CPU minutes and wall clock of the clean-clone CI run, in the README:
-       191 CPU minutes and 26 minutes of wall clock on 8 cores. Exists.
+       198 CPU minutes and 27 minutes of wall clock on 8 cores. Exists.
 
 Review of the revised reference path
 ------------------------------------

@@ -28,7 +28,7 @@ that test mode.
 ## Results
 
 Every figure below is from the closing `signoff run signoff/cupel.toml` of
-`.ci/run` on a clean clone of commit 7ef9dbf. The vector-modulator core is its
+`.ci/run` on a clean clone of commit cb881a5. The vector-modulator core is its
 drawn layout, extracted (`make core-netlist`); every other block is its
 schematic, with wire loads estimated with `cparasitic`. Each figure is the worst
 over the four locked corners and the mismatch samples that its row asks for.
@@ -169,12 +169,13 @@ core (`make core-netlist`) and every other block's schematic.
 
 ## Run time
 
-The closing `.ci/run` on a clean clone of commit 7ef9dbf, with an empty HOME,
-took 26 minutes 20 seconds of wall clock and 191 CPU minutes (189.8 user, 1.6
-system) on 8 cores. Most of it is the twelve test-mode runs (three 16.6 ns
+The closing `.ci/run` on a clean clone of commit cb881a5, with an empty HOME,
+took 26 minutes 40 seconds of wall clock and 198 CPU minutes (196.2 user, 1.5
+system) on 8 cores. The run before it, of commit 7ef9dbf with the same
+figures, took 191 CPU minutes, so the 200-minute budget has little margin left. Most of it is the twelve test-mode runs (three 16.6 ns
 transients and one AC run each, about 9 CPU minutes a run; one of them ran its
 Q transient a second time with KLU), the twenty `states` and twenty `noise`
-runs, and the four function runs. On a 2-core machine that is about 96 minutes
+runs, and the four function runs. On a 2-core machine that is about 99 minutes
 of simulation, inside CI's 120 minutes. The earlier CI took 343 CPU minutes;
 what brought it down: the test-mode AC points share one ngspice run, the
 kit's inverters replace the buffers after the bridges, the level shifters have
