@@ -1,5 +1,6 @@
 """Readers for the columns that ngspice's wrdata writes."""
 
+import cmath
 import math
 import os
 import pathlib
@@ -31,6 +32,13 @@ def read_columns(path, columns, min_rows=1):
     if len(rows) < min_rows:
         raise DataError(f"{path}: {len(rows)} rows, expected at least {min_rows}")
     return rows
+
+
+def require_finite(values, what):
+    """Refuse NaN or infinite values, real or complex, handed over in memory."""
+    for value in values:
+        if not cmath.isfinite(value):
+            raise DataError(f"{what}: NaN or infinite value")
 
 
 def print_figure(name, value, unit_digits=4):

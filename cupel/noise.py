@@ -76,7 +76,7 @@ def shares(values, blocks):
     for name, value in values.items():
         if not name.startswith("onoise_") or name in (TOTAL, SOURCE):
             continue
-        if any(name.startswith(other + "_") for other in values if other != name):
+        if any(name[:i] in values for i, char in enumerate(name) if char == "_"):
             continue
         block = block_of(name[len("onoise_"):], blocks)
         added[block] = added.get(block, 0.0) + value ** 2

@@ -8,7 +8,7 @@ import sys
 
 import numpy
 
-from cupel.data import DataError, print_figure, read_columns, run_folder
+from cupel.data import DataError, print_figure, read_columns, require_finite, run_folder
 from cupel.states import wrap_deg
 from cupel.tone import mean_value
 
@@ -42,6 +42,8 @@ def cross_terms(off, ref_i, ref_q):
     lengths = {len(off), len(ref_i), len(ref_q)}
     if len(lengths) != 1 or lengths.pop() < 5:
         raise DataError("each setting needs a zero-code reading, three or more states and a last zero-code reading")
+    for setting, values in zip(SETTINGS, (off, ref_i, ref_q)):
+        require_finite(values, f"{setting} readings")
     power_i = ref_i[0] - off[0]
     power_q = ref_q[0] - off[0]
     if power_i <= 0 or power_q <= 0:
@@ -116,6 +118,7 @@ def recover(off, ref_i, ref_q, fit=True):
         if px == 0 and py == 0:
             raise DataError(f"state reading {k} gives a zero vector")
         phases.append(math.atan2(py, px))
+    require_finite([bias_i, bias_q, radius], "bias fit")
     return [wrap_deg(math.degrees(p - phases[0])) for p in phases], bias_i, bias_q, radius
 
 
@@ -123,6 +126,8 @@ def phase_rms(recovered, ac_phasors):
     """rms over the states after the first of the recovered less the AC phase, both relative to the first."""
     if len(recovered) != len(ac_phasors) or len(recovered) < 2:
         raise DataError("recovered and AC phases differ in count")
+    require_finite(recovered, "recovered phases")
+    require_finite(ac_phasors, "AC phasors")
     first = cmath.phase(ac_phasors[0])
     errors = [wrap_deg(r - math.degrees(cmath.phase(a) - first)) for r, a in zip(recovered[1:], ac_phasors[1:])]
     return math.sqrt(sum(e * e for e in errors) / len(errors)), errors
@@ -130,6 +135,9 @@ def phase_rms(recovered, ac_phasors):
 
 def drift_pct(settings, scale):
     """Largest change between the first and last zero-code readings, as a share of `scale`."""
+    require_finite([scale], "drift scale")
+    for values in settings:
+        require_finite(values, "zero-code readings")
     return 100 * max(abs(values[-1] - values[0]) for values in settings) / scale
 
 
@@ -137,6 +145,7 @@ def settle_pct(series, changes):
     """Largest in-window change of any reading, as a share of that setting's largest reading above its zero code."""
     worst = 0.0
     for setting, values in series.items():
+        require_finite(list(values) + list(changes[setting]), f"{setting} readings")
         scale = max(abs(value - values[0]) for value in values)
         if scale == 0:
             raise DataError(f"{setting}: every reading equals the zero-code one, so settling has no scale")
@@ -152,6 +161,7 @@ def reference_figures(states, zero_off, zero_i, zero_q):
     """
     if not states:
         raise DataError("no state phasors")
+    require_finite(list(states) + [zero_off, zero_i, zero_q], "AC phasors")
     scale = sum(abs(v) for v in states) / len(states)
     ref_i = zero_i - zero_off
     ref_q = zero_q - zero_off

@@ -6,7 +6,7 @@ import math
 import pathlib
 import sys
 
-from cupel.data import DataError, print_figure, read_columns, run_folder
+from cupel.data import DataError, print_figure, read_columns, require_finite, run_folder
 
 STATES = 16
 STEP_DEG = 360.0 / STATES
@@ -44,6 +44,7 @@ def phase_errors(gains):
     """Each state's phase relative to state 0, less k x 22.5 degrees, in degrees."""
     if len(gains) != STATES:
         raise DataError(f"{len(gains)} states, expected {STATES}")
+    require_finite(gains, "state gains")
     if any(gain == 0 for gain in gains):
         raise DataError("a state has zero gain, so its phase is undefined")
     reference = cmath.phase(gains[0])
@@ -60,12 +61,17 @@ def rms_phase_error(gains):
 
 
 def rms_gain_error(gains):
+    require_finite(gains, "state gains")
+    if any(gain == 0 for gain in gains):
+        raise DataError("a state has zero gain, so its gain in dB is undefined")
     decibels = [20 * math.log10(abs(gain)) for gain in gains]
     mean = sum(decibels) / len(decibels)
     return rms([value - mean for value in decibels])
 
 
 def figures(states):
+    for points in states:
+        require_finite([value for point in points for value in point], "state sweep")
     frequencies = [point[0] for point in states[0]]
     in_band = [i for i, f in enumerate(frequencies) if BAND_HZ[0] - 1 <= f <= BAND_HZ[1] + 1]
     if not in_band or frequencies[in_band[0]] > BAND_HZ[0] + 1 or frequencies[in_band[-1]] < BAND_HZ[1] - 1:

@@ -22,6 +22,8 @@ def phasor(times, values, frequency, start, stop, residual=False):
     values = numpy.asarray(values, dtype=float)
     if times.shape != values.shape or times.ndim != 1:
         raise DataError("time and value columns differ in length")
+    if not (numpy.all(numpy.isfinite(times)) and numpy.all(numpy.isfinite(values))):
+        raise DataError("NaN or infinite value in the waveform")
     if stop <= start:
         raise DataError(f"empty window {start:g} to {stop:g} s")
     chosen = (times >= start) & (times <= stop)
@@ -50,6 +52,8 @@ def mean_value(times, values, start, stop):
     """Time-weighted mean over [start, stop], by the trapezoid rule on the points inside."""
     times = numpy.asarray(times, dtype=float)
     values = numpy.asarray(values, dtype=float)
+    if not (numpy.all(numpy.isfinite(times)) and numpy.all(numpy.isfinite(values))):
+        raise DataError("NaN or infinite value in the waveform")
     if times.size < 2 or times[0] > start + SLACK_S or times[-1] < stop - SLACK_S or stop <= start:
         raise DataError(f"the waveform does not cover {start:g} to {stop:g} s")
     grid = numpy.concatenate(([start], times[(times > start) & (times < stop)], [stop]))

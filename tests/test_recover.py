@@ -264,3 +264,31 @@ def test_sequence_start_skips_the_settling_zero():
     assert recover.sequence_start([0, 1, 2, 3], [0, 31, 31, 0]) == 3
     with pytest.raises(DataError):
         recover.sequence_start([0, 1, 2], [0, 0, 0])
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+@pytest.mark.parametrize("setting", [0, 1, 2])
+def test_non_finite_readings_in_memory_are_refused(bad, setting):
+    settings, _ = three_settings([22.5, 112.5, 202.5, 292.5])
+    settings = [list(values) for values in settings]
+    settings[setting][2] = bad
+    with pytest.raises(DataError):
+        recover.recover(*settings)
+
+
+def test_non_finite_phases_and_phasors_are_refused():
+    with pytest.raises(DataError):
+        recover.phase_rms([0.0, math.nan], [1 + 0j, 1j])
+    with pytest.raises(DataError):
+        recover.phase_rms([0.0, 90.0], [1 + 0j, complex(math.inf, 0)])
+    with pytest.raises(DataError):
+        recover.reference_figures([1 + 0j, complex(0, math.nan)], 0.01, 0.5, 0.5j)
+
+
+def test_non_finite_waveform_is_refused():
+    times = [n * 1e-11 for n in range(200)]
+    values = [1.0] * 200
+    assert recover.readings(times, values, 0, 4e-10, 2e-10, 3) == pytest.approx([1.0] * 3)
+    values[30] = math.nan
+    with pytest.raises(DataError):
+        recover.readings(times, values, 0, 4e-10, 2e-10, 3)

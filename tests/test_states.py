@@ -97,3 +97,25 @@ def test_main_prints_nothing_on_bad_input(tmp_path, capsys):
         states.main([str(tmp_path)])
     assert "states:" in str(stop.value.code)
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_non_finite_gains_in_memory_are_refused(bad):
+    for value in (complex(bad, 0), complex(0, bad)):
+        gains = ideal()
+        gains[7] = value
+        with pytest.raises(DataError):
+            states.rms_phase_error(gains)
+        with pytest.raises(DataError):
+            states.rms_gain_error(gains)
+
+
+def test_non_finite_sweep_in_memory_is_refused():
+    sweep = [[(f * 1e9, g, 0.1 + 0j) for f in range(90, 101)] for g in ideal()]
+    assert states.figures(sweep)["rms_phase_deg"] == pytest.approx(0, abs=1e-9)
+    sweep[4][3] = (93e9, complex(math.nan, 0), 0.1 + 0j)
+    with pytest.raises(DataError):
+        states.figures(sweep)
+    sweep[4][3] = (93e9, 1 + 0j, complex(math.inf, 0))
+    with pytest.raises(DataError):
+        states.figures(sweep)
