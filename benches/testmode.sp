@@ -11,20 +11,23 @@ Cupel testmode: detector readings of four states for one reference, or one state
 .option reltol=3e-3
 
 * ref_setting: 0 off, 1 from I, 2 from Q. ac_run = 1 holds the logic in reset and
-* sets the DAC pins to the codes of `state` for the AC runs.
-.param ref_setting=0 ac_run=0 state=0
+* sets the DAC pins to the codes of `state` for the AC runs. warm_up (ns) above 0
+* starts the transients cold: test_en rises at 0.5 ns with reset held, and reset
+* is released warm_up ns later, as a tester does.
+.param ref_setting=0 ac_run=0 state=0 warm_up=0
 
 vclk clk_src 0 pulse(0 {vddd} 0.5n 20p 20p 0.98n 2n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 0.3n 0 0.32n {vddd*(1 - ac_run)})
+vrst rst_src 0 pwl(0 0 {0.3n + warm_up*1n} 0 {0.32n + warm_up*1n} {vddd*(1 - ac_run)})
 rrst rst_src rst_n 50
 vstate3 state3 0 0
 vstate2 state2 0 0
 vstate1 state1 0 0
 vstate0 state0 0 0
 
-* test_en is high through reset, so the detector is biased at the operating point
-vtest_en test_en 0 {vddd}
+* test_en is high through reset, so the detector is biased at the operating point,
+* unless the run starts cold
+vtest_en test_en 0 pwl(0 {vddd*max(warm_up == 0, ac_run)} 0.5n {vddd*max(warm_up == 0, ac_run)} 0.52n {vddd})
 vquadrants quadrants 0 {vddd}
 
 xlogic clk rst_n state3 state2 state1 state0 test_en quadrants

@@ -19,11 +19,16 @@ from cupel.data import DataError, print_figure
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "testmode.sp"
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
-PARAMS = re.compile(r"^\.param ref_setting=\S+ ac_run=\S+ state=\S+$", re.M)
+PARAMS = re.compile(r"^\.param ref_setting=\S+ ac_run=\S+ state=\S+ warm_up=\S+$", re.M)
 SETTINGS = {"off": 0, "i": 1, "q": 2}
 AC_STATES = (1, 5, 9, 13)
 ZERO_CODES = -1
 STOP_NS = 16.6
+
+# `make testmode-warming` sets this: the reference cells' self-heating on, a cold
+# start, and the sequence begun this many ns after test_en rises.
+WARM_UP = "TESTMODE_WARM_UP_NS"
+REFERENCE_HBT = re.compile(r"^(xqr[iq][abd]_[pn] .*\bnpn13G2\b.*\bselft=)0\b", re.M | re.I)
 
 # The configuration's operating-point options (node shunt, gmin steps) reach these
 # decks through the corner header. ngspice's transient operating point is switched off
@@ -93,7 +98,7 @@ def inline(text):
 def compose(body, header, netlist, stdcells, params, control):
     """A deck: the body's title, the corner's models and cells, the body, one analysis."""
     if not PARAMS.search(body):
-        raise DataError(f"{BODY.name}: no '.param ref_setting= ac_run= state=' line")
+        raise DataError(f"{BODY.name}: no '.param ref_setting= ac_run= state= warm_up=' line")
     title, rest = body.split("\n", 1)
     rest = inline(PARAMS.sub(params, rest))
     rest = re.sub(r"^\.end\s*$", "", rest, flags=re.M)
@@ -135,12 +140,22 @@ def ac_deck(body, header, netlist, stdcells, runs):
     """One deck for the AC points, (name, reference setting, state) each, with the logic held in reset."""
     cases = "".join(AC_CASE.format(setting=setting, state=state, output=f"{name}.dat")
                     for name, setting, state in runs)
-    params = f".param ref_setting=0 ac_run=1 state={runs[0][2]}"
+    params = f".param ref_setting=0 ac_run=1 state={runs[0][2]} warm_up=0"
     control = f"{LOGIC_HELD}.control\nset num_threads=1\n{OPTRAN_OFF}{cases}.endc\n"
     deck, count = LOGIC_INSTANCE.subn(r"\1cupel_logic_held", compose(body, header, netlist, stdcells, params, control))
     if count != 1:
         raise DataError(f"{BODY.name}: {count} instances of cupel_logic, expected one")
     return deck
+
+
+def heated(netlist, folder):
+    """A copy of the cells netlist with the reference cells' self-heating on."""
+    text, count = REFERENCE_HBT.subn(r"\g<1>1", pathlib.Path(netlist).read_text())
+    if count != 12:
+        raise DataError(f"{netlist}: {count} reference HBTs with selft=0, expected 12")
+    path = folder / "cells_heated.spice"
+    path.write_text(text)
+    return str(path)
 
 
 def main():
@@ -149,15 +164,20 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        warm_up = float(os.environ.get(WARM_UP, "0"))
     except KeyError as missing:
         sys.exit(f"testmode: {missing} is not set")
+    except ValueError:
+        sys.exit(f"testmode: {WARM_UP} is not a number")
     body = BODY.read_text()
 
     retries = 0
     try:
+        if warm_up:
+            netlist = heated(netlist, folder)
         for setting, value in SETTINGS.items():
-            params = f".param ref_setting={value} ac_run=0 state=0"
-            control = TRANSIENT.format(stop=STOP_NS, output=f"testmode_{setting}.dat")
+            params = f".param ref_setting={value} ac_run=0 state=0 warm_up={warm_up:g}"
+            control = TRANSIENT.format(stop=f"{STOP_NS + warm_up:g}", output=f"testmode_{setting}.dat")
             retries += simulate(folder, f"testmode_{setting}", compose(body, header, netlist, stdcells, params, control))
         runs = [(f"testmode_ac_{k}", 0, state) for k, state in enumerate(AC_STATES)]
         # both codes at zero: the feedthrough, and each reference on its own
@@ -168,6 +188,8 @@ def main():
     except DataError as error:
         sys.exit(f"testmode: {error}")
 
+    if warm_up:
+        print_figure("warm_up_ns", warm_up, unit_digits=1)
     recover.report(result)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print_figure("op_klu_runs", retries, unit_digits=0)

@@ -1,5 +1,7 @@
 """The test-mode bench's AC deck: the logic's instance held in reset, nothing else changed."""
 
+import pathlib
+
 import pytest
 
 from cupel import testmode
@@ -34,7 +36,7 @@ def test_body_without_logic_fails():
 
 
 def test_body_without_parameter_line_fails():
-    body = testmode.BODY.read_text().replace(".param ref_setting=0 ac_run=0 state=0", "")
+    body = testmode.BODY.read_text().replace(".param ref_setting=0 ac_run=0 state=0 warm_up=0", "")
     with pytest.raises(DataError):
         deck(body)
 
@@ -93,3 +95,19 @@ def test_aborted_analysis_with_zero_exit_fails(tmp_path):
     fake = FakeRun([(0, "ac simulation(s) aborted\n")])
     with pytest.raises(DataError):
         testmode.simulate(tmp_path, "run", DECK, runner=fake)
+
+
+def test_heated_copy_turns_on_only_the_reference_cells(tmp_path):
+    source = testmode.ROOT / "cells" / "detector.sp"
+    text = pathlib.Path(testmode.heated(source, tmp_path)).read_text()
+    heated = [line.split()[0] for line in text.splitlines() if "selft=1" in line]
+    assert len(heated) == 12 and all(name.startswith("xqr") for name in heated)
+    assert "xqs_p sqm sqp gnd gnd npn13G2 Nx=1 selft=0" in text
+    assert text.count("selft=0") == source.read_text().count("selft=0") - 12
+
+
+def test_heated_copy_refuses_a_netlist_without_the_reference_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("xqs_p sqm sqp gnd gnd npn13G2 Nx=1 selft=0\n")
+    with pytest.raises(DataError):
+        testmode.heated(netlist, tmp_path)
