@@ -12,7 +12,7 @@ comma := ,
 RUN_CORNERS = $(or $(if $(filter slow,$(CORNER)),slow_hot slow_cold),$(if $(filter fast,$(CORNER)),fast_cold),$(CORNER))
 CORNER_LIST = $(subst $(eval) ,$(comma),$(strip $(RUN_CORNERS)))
 
-.PHONY: all rtl codetable tables states drive testmode function crossed core-gds core-netlist model test logic check corner
+.PHONY: all rtl codetable tables states drive testmode testmode-warming function crossed core-gds core-netlist model model-drive model-testmode flow datasheet test logic check corner
 
 all: rtl core-netlist
 
@@ -47,14 +47,24 @@ drive: corner all
 	$(SIM) drive --corner $(CORNER_LIST) --out $(RUNS)/drive
 	@for corner in $(RUN_CORNERS); do \
 	  echo "== $$corner: gain and phase shift against input power at 94 GHz"; \
-	  grep -h '^# pin' $(RUNS)/drive/spec/drive/$$corner/run.log | sed 's/^# //' || exit 1; \
+	  grep -h '^# pin' $(RUNS)/drive/spec/drive/$$corner/post.log | sed 's/^# //' || exit 1; \
 	done
 
+# four states on transistors through the sequencer, and all 16 on the model
 testmode: corner all
-	$(SIM) testmode --corner $(CORNER)
+	$(SIM) testmode --corner $(CORNER_LIST)
+	$(SIM) model --corner $(CORNER_LIST) --out $(RUNS)/testmode-model
+	@for corner in $(RUN_CORNERS); do \
+	  echo "== $$corner: test mode of the model, 16 states, recovered against AC phases"; \
+	  grep -h '^testmode_rms_deg' $(RUNS)/testmode-model/spec/model/$$corner/command.log || exit 1; \
+	done
 
 function: corner all
 	$(SIM) function --corner $(CORNER)
+
+# test mode started cold with the reference cells' self-heating on, nominal
+testmode-warming: corner all
+	TESTMODE_WARM_UP_NS=20 $(SIM) testmode --corner $(CORNER_LIST) --samples 0 --out $(RUNS)/testmode_warming
 
 # each block's shortest bench at the crossings the locked corners leave out
 crossed: all
@@ -74,8 +84,37 @@ build/gds/vmcore.gds: layout/vmcore.py
 	mkdir -p build/gds
 	PYTHONPYCACHEPREFIX=build/pycache $${PYTHON_EXE:-$(PYTHON)} layout/vmcore.py --out build/gds/vmcore.gds
 
-model:
-	@echo "model: the Verilog-A model is not written yet (see signoff/pending)" >&2; exit 1
+# the Verilog-A model fitted at each corner, against the transistors at 94 GHz
+model: corner all
+	$(SIM) model --corner $(CORNER_LIST) --out $(RUNS)/model
+	@for corner in $(RUN_CORNERS); do \
+	  echo "== $$corner: Verilog-A model against transistors"; \
+	  cat $(RUNS)/model/spec/model/$$corner/command.log || exit 1; \
+	done
+
+# the model's 16 states against input power at 94 GHz, a record for the datasheet
+model-drive: corner all
+	$(SIM) model --corner $(CORNER_LIST) --out $(RUNS)/model-drive
+	@for corner in $(RUN_CORNERS); do \
+	  echo "== $$corner: Verilog-A model, 16 states against input power at 94 GHz"; \
+	  $(PYTHON) -m cupel.model_drive $(RUNS)/model-drive/spec/model/$$corner || exit 1; \
+	done
+
+# the model's 16-state test mode at every corner, a record for the datasheet
+model-testmode: all
+	$(SIM) model --corner $(subst $(eval) ,$(comma),$(CORNERS)) --out $(RUNS)/model-testmode
+	@for corner in $(CORNERS); do \
+	  printf '%s: ' $$corner; \
+	  grep -h '^testmode_rms_deg' $(RUNS)/model-testmode/spec/model/$$corner/command.log || exit 1; \
+	done
+
+# cupel_ctrl through the kit's OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
+
+# datasheet tables and plots from a finished sign-off run (make check)
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff
 
 test: all
 	$(PYTHON) -m cupel.codetable --check

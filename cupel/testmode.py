@@ -158,12 +158,16 @@ def heated(netlist, folder):
     return str(path)
 
 
+def signoff_paths():
+    """Run folder, corner header, cells netlist and the kit's standard cells of a command bench."""
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stdcells
+
+
 def main():
     try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        folder, header, netlist, stdcells = signoff_paths()
         warm_up = float(os.environ.get(WARM_UP, "0"))
     except KeyError as missing:
         sys.exit(f"testmode: {missing} is not set")

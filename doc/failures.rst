@@ -438,3 +438,80 @@ for the corner spread (references at the amplifiers' current density, bypassed
 emitter resistors, retuned interstage and output) was the one attempt, and
 without a change aimed at compression it gives -23.69 dBm (``drive``, closing
 CI run, typical, schematic blocks with the extracted core).
+
+Model fitted at one code
+------------------------
+
+The first Verilog-A model took the I/Q network's transfers with both quads at
+code 5 and gave an rms phase error of 3.87 degrees at 94 GHz against 2.67 on
+transistors (``model`` bench, typical). Each quad's base load follows its own
+code, so its tap moves by up to 3.5 degrees and 6 percent between codes. The
+front end is now run at every code, and the model carries a complex
+tap-loading factor per code and axis. The difference fell to 0.15 degrees.
+
+The same effect means that the network's quadrature does change a little with
+the code: 87.3 degrees at (I 7, Q 3) and 94.0 degrees at (I 3, Q 7) against
+90.6 at (I 5, Q 5), at typical. The ``iqgen`` rows load the network at code 5
+only, so they do not show it; the ``states`` rows do, because they run every
+state.
+
+Model block runs
+----------------
+
+Three block runs of the model bench read wrong data at first. A string test
+(``if $axis eq i``) in an ngspice control block selected no branch, so the Q
+axis repeated the I axis and the references came out zero; the loops now
+count with numbers. The detector's transient stopped at its first point,
+because its sine source had a zero offset while its DC value was vdd, a 2.5 V
+step at t = 0; the offset is now vdd. The square law then read 4.9 percent off
+with the default truncation tolerance, and reads 0.008 percent with gear
+integration at reltol 1e-6, at the same cost.
+
+Model fits
+----------
+
+A second-order fit of the front end left 15 percent of error, because the
+phase from the LNA to the taps turns by 93 degrees across the band. A
+fourth-order denominator with third-order numerators, anchored at 94 GHz,
+leaves 0.45 percent. The quad fit first showed 9.4 percent, which was code 0's
+feedthrough measured against its own small size; errors are now taken as a
+share of full scale (0.32 percent).
+
+Model fault
+-----------
+
+The first planted slip for the model's phase row, one second-section resistor
+of the I/Q network a decade long, moved the model row only to 4.8 degrees,
+because the two-section network tolerates it. The planted slip is now the
+shunt coil across the Q taps written as 500 pH for 50 pH, which moves the row
+to 27 to 42 degrees at the four corners.
+
+Model compression
+-----------------
+
+The model compresses each tap through a tanh whose knee is fitted from a DC
+sweep of the I quad at each code, and has no LNA compression. At typical it
+loses 2.07 dB at -24 dBm in state 2 where the transistors lose 0.89 dB, and its
+input P1dB is -27.3 dBm (mean over states) against -23.7 dBm (``make
+model-drive`` and ``drive``, typical). The DC knee overstates compression at
+94 GHz. The model's power sweep is therefore a pessimistic record, and the
+transistor ``drive`` bench stays the reference for P1dB.
+
+Control logic at 500 MHz
+------------------------
+
+With the stock synthesis ``cupel_ctrl`` missed setup by 0.78 ns at the slow
+Liberty corner (1.08 V, 125 C) with the 5 percent derate: -0.59 ns from
+register to register and -0.78 ns from the inputs. The sequencer's next-state
+chain (step, its next value, the reading index, the code-table index, the
+table, then the zero-code multiplexer) reached ABC as carry chains and took
+1.9 ns where about 1.3 ns is left after clock to output, setup and
+uncertainty. Synthesis against the slow Liberty and a 1300 ps ABC target
+both still gave -0.68 ns, and the repair settings alone gained about 0.08 ns.
+The flow now collapses and rebalances the logic before mapping (the flow's
+canonicalisation hook), maps with the area script, whose delay-driven mapper
+and sizing gave 0.15 to 0.3 ns more on the collapsed logic, and repairs to
+0.1 ns past zero. The slack went from -0.05 to +0.02, +0.05 and +0.14 ns
+(``flow`` bench). The margin is thin; the lasting fix is in the RTL, which
+could take the reading index and the table index from registers instead of
+from the step's next value.

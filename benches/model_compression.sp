@@ -1,0 +1,49 @@
+model block: I quad's DC transfer against differential base voltage, each code
+.include $ROOT/benches/supplies.inc
+
+* differential base voltage around the base bias, from 30 ohm a side
+.param icode=7
+vdrive drive 0 dc 0
+etap_ip tip vb drive 0 0.5
+etap_in tin vb drive 0 -0.5
+rtap_ip tip ip 30
+rtap_in tin in 30
+rtap_qp vb qp 30
+rtap_qn vb qn 30
+
+.param bi2={floor(icode/4)} bi1={floor(icode/2)-2*floor(icode/4)} bi0={icode-2*floor(icode/2)}
+vi2 i2 0 {bi2*vdd}
+vi1 i1 0 {bi1*vdd}
+vi0 i0 0 {bi0*vdd}
+vi2b i2b 0 {(1-bi2)*vdd}
+vi1b i1b 0 {(1-bi1)*vdd}
+vi0b i0b 0 {(1-bi0)*vdd}
+vhi hi 0 {vdd}
+vib_lna ib_lna 0 1.2
+vib_det ib_det 0 1.2
+xvm ip in qp qn outp outn vb iref ib_lna ib_det i2 i1 i0 0 0 0 0 0
++ i2b i1b i0b hi hi hi hi hi vcc 0 vmcore
+
+* output coils to vcc through current probes
+xoutp outp cp coil l=60p
+xoutn outn cn coil l=60p
+vprobe_p vcc cp 0
+vprobe_n vcc cn 0
+rload outp outn 100
+
+.control
+set num_threads=1
+optran 1 1 1 0 0 0
+foreach code 1 2 3 4 5 6 7
+  alterparam icode = $code
+  reset
+  optran 1 1 1 0 0 0
+  destroy all
+  save vprobe_p#branch vprobe_n#branch
+  dc vdrive -0.3 0.3 0.01
+  let idiff = i(vprobe_p) - i(vprobe_n)
+  set name = "model_compression_{$code}.dat"
+  wrdata $name idiff
+end
+.endc
+.end

@@ -87,7 +87,8 @@ row.
 ## Running it
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its
-XSPICE code models and OSDI, Icarus Verilog, KLayout's Python module, Python 3
+XSPICE code models and OSDI, OpenVAF, Icarus Verilog, KLayout's Python module,
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, Python 3
 with the packages in `requirements.txt`, and `signoff`, the project's sign-off
 tool, which judges the benches, the drawn core and the pending list against the
 specification. Only a `SIGNOFF PASS` is signed off; while `signoff/pending`
@@ -97,8 +98,10 @@ holds a row the best verdict is `SIGNOFF OPEN`.
 python3 -m pip install -r requirements.txt   # set-up
 make states              # 16 states, 90 to 100 GHz, gain, phase, rms errors and noise figure
 make drive               # gain and phase shift against input power at 94 GHz
-make testmode            # the test-mode readings and recovered phases, three mismatch samples
+make testmode            # test mode: four states on transistors (three mismatch samples), 16 on the model
 make core-gds            # draw the vector-modulator core, build/gds/vmcore.gds
+make model               # fit the Verilog-A model and print it against the transistors
+make flow                # cupel_ctrl through the OpenROAD flow, slack and violations
 make check               # unit and logic tests, then signoff run on each configuration
 ```
 
@@ -107,9 +110,13 @@ slow_cold, fast_cold, or slow and fast for both of a kind). `make function`
 runs the whole-circuit transient, `make crossed` the block benches at the
 crossed corners of `doc/corners.rst`, `make core-netlist` extracts the drawn
 core and merges its parallel units for simulation, and `make tables` makes
-the fT and gm/ID tables that the devices were sized from. `.ci/run` installs
-what the tests need and runs `make check`. `make model` stops with an error
-until the Verilog-A model is written.
+the fT and gm/ID tables that the devices were sized from. `make model-drive`
+and `make model-testmode` run the model's records that are too long for CI
+(the 16 states against input power, and the 16-state test mode at every
+corner), `make testmode-warming` runs the test mode from a cold start with the
+reference cells' self-heating on, and `make datasheet` regenerates the
+datasheet's tables and plots from the last `make check`. `.ci/run` installs
+what the tests need and runs `make check`.
 
 ## Layout of the project
 
@@ -120,11 +127,13 @@ until the Verilog-A model is written.
 | `rtl/` | `cupel_ctrl`, the state decoder and test-mode sequencer |
 | `cupel/` | measurements (rms errors, noise figure, phase recovery, P1dB) run as post scripts |
 | `layout/` | the KLayout script that draws `vmcore`, and the merge of its extracted units |
+| `model/` | the Verilog-A model of the receive channel |
+| `flow/` | the OpenROAD flow script, configuration and constraints for `cupel_ctrl` |
 | `corners/` | the crossed-corner configuration, run outside CI |
 | `tables/` | fT and gm/ID table decks |
 | `tests/` | pytest and Icarus tests, their cases and the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design failures, crossed corners and plots |
+| `doc/` | datasheet and its generator, design review, design failures, crossed corners and plots |
 
 ## Benches
 
@@ -142,6 +151,8 @@ until the Verilog-A model is written.
 | `core` | the drawn core alone, extracted, 16 states (`signoff/vmcore.toml`) | `rms_phase_deg` |
 | `ctrl` | the logic's outputs through the kit inverters, for design work | printed by `signoff sim` |
 | `logic` | Icarus self-checking bench and reset test of `cupel_ctrl` | `failures`, `reset_unknowns` |
+| `model` | block runs (front end at every code, each quad at every code and sign, reference cells, detector), the fit, OpenVAF, the model's 16 states from 90 to 100 GHz and its 16-state test mode, and the transistors' 16 states at 94 GHz | `agreement_deg`, `rms_phase_deg`, `testmode_rms_deg` |
+| `flow` | `cupel_ctrl` through the stock OpenROAD flow at the slow and fast Liberty corners with a 5 % derate, to a routed layout | `setup_slack_ns`, `hold_slack_ns`, `route_violations` |
 
 The transient benches take 1 ps steps and a reltol of 3e-3. Both shift the
 absolute phase of the 94 GHz output but move the phase between two states by
