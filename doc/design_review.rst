@@ -240,9 +240,15 @@ simulated in that review.
      - The budget was corrected. det_en rises at least 20 ns before a
        tester's sequence, as the benches' warm start already does.
      - ``testmode.zero_drift_pct``. Project row ``testmode_zero_drift`` (1 percent of a state
-       reading). The reference cells' warming itself is not simulated: their
-       self-heating is off, because with it on one of six test-mode runs at
-       slow_hot found no operating point. On the pending list.
+       reading). The warming itself is a record outside CI, ``make
+       testmode-warming``: the reference cells' self-heating on, a cold start
+       and the sequence begun 20 ns after test_en. Nominal, schematic blocks
+       with the extracted core: 1.76 deg at typical and 3.37 deg at slow_hot,
+       against 2.23 and 4.09 deg for a warm start with the same self-heating
+       (hand runs of the bench's decks) and 0.23 and 0.29 deg with it off
+       (``testmode``, nominal). So 20 ns is enough for the warming, and the
+       error is the cells' steady self-heating, which the design failure
+       "Reference cells' self-heating in test mode" describes.
    * - DR20
      - The reference cells add about 13 fF to each tap and 12 to 17 fF to each
        output, and the tap load differs between det_en levels.

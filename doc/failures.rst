@@ -515,3 +515,29 @@ and sizing gave 0.15 to 0.3 ns more on the collapsed logic, and repairs to
 (``flow`` bench). The margin is thin; the lasting fix is in the RTL, which
 could take the reading index and the table index from registers instead of
 from the step's next value.
+
+Reference cells' self-heating in test mode
+------------------------------------------
+
+Every bench runs with self-heating off (see "Operating point of the whole
+circuit"). The reference cells dissipate 1.3 to 1.5 mW each in test mode, so
+their warming was run on its own, with ``make testmode-warming`` (self-heating
+on in the twelve reference HBTs, det_en raised with reset held, and the
+sequence begun 20 ns later). The nominal test-mode phase error came out at
+1.76 degrees at typical and 3.37 degrees at slow_hot. A warm start with the
+same self-heating (hand runs of the same decks) gave 2.23 and 4.09 degrees,
+and with self-heating off the bench gives 0.23 and 0.29 degrees. The warm-up
+is therefore long enough, and the error comes from the cells' steady
+self-heating.
+
+The readings show where. With the I reference selected, every state reading
+falls by about 0.1 mV, 12 percent of the state's own reading, and the
+reference-alone reading by 8 percent, while the Q reference moves them by 1 to
+2 percent. The circuit is symmetric between the axes, but the operating point
+is not: with the I reference selected the modulator's base bias (vb) and both
+pairs of taps sit 1 mV lower than with the Q reference or none, repeatably, and
+without self-heating they do not move. The bias fit takes out a part of it
+(the fitted I bias goes from -2.7 to -12 percent). The cause of the asymmetry
+has not been found yet. The test-mode row is judged with self-heating off, as
+every row is, and with it on the nominal figure at slow_hot is 4.09 degrees
+against 6; mismatch samples with it on have not been run.
