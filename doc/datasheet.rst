@@ -405,11 +405,18 @@ detn``.
        16 with it low), then both codes at zero again
 
 The 20 ns are needed because with ``det_en`` high each reference HBT
-dissipates about 1.4 mW and warms by about 16 K with a 5 ns time constant.
-These numbers are a hand estimate from the power budget of the architecture.
-The warming itself is not simulated (the reference cells' self-heating is off
-in every bench, and this stands on the pending list). The benches hold
-``test_en`` high through reset, so they start with the detector biased.
+dissipates about 1.4 mW and warms by about 16 K with a 5 ns time constant (a
+hand estimate from the power budget of the architecture). The CI benches run
+with self-heating off and hold ``test_en`` high through reset, so they start
+with the detector biased. ``make testmode-warming`` runs this procedure with
+the reference cells' self-heating on and the sequence begun 20 ns after
+``test_en`` rises. In that record (nominal devices, schematic blocks with the
+extracted core, run outside CI) the four states are recovered within 1.76
+degrees rms at typical and 3.37 degrees at slow_hot, against 0.23 and 0.29
+degrees with self-heating off. A warm start with self-heating on gives no
+better, so 20 ns is long enough, and the rest is the cells' steady
+self-heating, whose cause is described in the design failure "Reference cells'
+self-heating in test mode".
 
 A tester runs this procedure:
 
@@ -475,9 +482,11 @@ Area and power
 --------------
 
 The drawn vector-modulator core measures |core_area| (drawn layout, from the
-LVS check of the core alone in the |run|). The LNA, balun, I/Q network, output
-coils, detector, level shifters and ``cupel_ctrl`` are not drawn, so the area
-of the whole block is not known.
+LVS check of the core alone in the |run|). ``cupel_ctrl``, routed by the
+``flow`` bench of the same run, has 2720 um2 of standard cells at 24 percent
+utilisation on a die of 143.5 um by 143.5 um (20,597 um2), from the flow's own
+report. The LNA, balun, I/Q network, output coils, detector and level shifters
+are not drawn, so the area of the whole block is not known.
 
 The supply power is |supply_power| at the typical corner with the detector
 off, summed over both supplies (row ``supply_power``, a transient of the

@@ -28,9 +28,13 @@ that test mode.
 ## Results
 
 Every figure below is from the closing `signoff run signoff/cupel.toml` of
-`.ci/run` on a clean clone of commit cb881a5. The vector-modulator core is its
+`.ci/run` on a clean clone of commit 7525642. The vector-modulator core is its
 drawn layout, extracted (`make core-netlist`); every other block is its
-schematic, with wire loads estimated with `cparasitic`. Each figure is the worst
+schematic, with wire loads estimated with `cparasitic`. The model rows come
+from the Verilog-A model and the flow rows from the routed layout of
+`cupel_ctrl`. The datasheet, `doc/datasheet.rst`, gives every row with its
+range, corner, sample and view, and its plots; `make datasheet` regenerates
+its tables and plots from a finished run. Each figure is the worst
 over the four locked corners and the mismatch samples that its row asks for.
 Only a `SIGNOFF PASS` is signed off, and while `signoff/pending` holds a row the
 verdict is at best `SIGNOFF OPEN`.
@@ -42,13 +46,14 @@ verdict is at best `SIGNOFF OPEN`.
 | mean gain at 94 GHz | at least 0 dB | 2.23 dB | slow_hot, sample 3 (up to 15.58 dB at fast_cold) |
 | input S11, 90 to 100 GHz | at most -6 dB | -9.0 dB | fast_cold, sample 1 |
 | noise figure at 94 GHz, state mean | at most 11 dB | 8.11 dB | slow_hot, sample 3 |
-| test-mode phases against AC, four states | within 6 deg rms | 4.54 deg | slow_hot, sample 3 (1.09 to 2.27 deg at the other corners) |
+| test-mode phases against AC, four states | within 6 deg rms | 4.55 deg | slow_hot, sample 3 (1.09 to 2.27 deg at the other corners) |
 | supply power, detector off | at most 100 mW | 64.4 mW | typical, from the function transient |
 | function, 16 states in transient | 16 | 16 | every corner |
 | LNA stability, least mu, 1 to 300 GHz | at least 1 | 1.174 | fast_cold |
-| model against transistors | within 1.5 deg | not built yet | |
+| model against transistors, rms phase error at 94 GHz | within 1.5 deg | 0.22 deg | slow_cold (0.03 to 0.15 deg at the other corners), model |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus |
-| flow slack and violations | | not built yet | |
+| flow setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.14 ns, 0.10 ns | routed layout |
+| flow routing and antenna violations | 0 | 0 | routed layout |
 | input P1dB (stretch) | at least -25 dBm | -23.7 dBm | typical |
 | rms phase error at typical (stretch) | at most 5 deg | 3.40 deg | typical, nominal |
 
@@ -72,6 +77,7 @@ The project's own rows, from the same run:
 | squarer square-law error at 18 mV | at most 1 % | 0.049 % | slow_cold |
 | detector filter time constant | at most 100 ps | 75 ps | slow_hot |
 | detector settling | at most 1.6 ns | 370 ps | slow_hot |
+| model's own rms phase error, 90 to 100 GHz | at most 8 deg | 3.68 deg | slow_cold, model |
 | core alone, extracted, rms phase error (`signoff/vmcore.toml`) | at most 8 deg | 4.49 deg | fast_cold, sample 5 |
 
 Self-heating is off on every HBT (see "Operating point of the whole circuit"
@@ -81,8 +87,11 @@ project rows are missed and stay on the pending list with three recorded
 attempts each: the mean gain at fast_cold's worst sample is 0.11 dB over its
 bound, and at slow_hot the test-mode readings are still settling from the code
 changes in two of three samples. The reference cells' warming in test mode is
-not simulated (pending). The crossed corners of `doc/corners.rst` missed no
-row.
+a record outside CI (`make testmode-warming`): with their self-heating on, the
+nominal test-mode error is 1.76 degrees at typical and 3.37 at slow_hot, and
+the cause, an operating-point asymmetry between the I and Q references, is not
+found yet (design failure "Reference cells' self-heating in test mode"). The
+crossed corners of `doc/corners.rst` missed no row.
 
 ## Running it
 
@@ -178,20 +187,57 @@ core (`make core-netlist`) and every other block's schematic.
 
 ![vmcore layout](doc/plots/vmcore.png)
 
+## The model
+
+`model/cupel.va` describes the channel by the equations of its blocks: the
+input as a series R, L and C fitted to the front end's S11, the LNA, balun and
+I/Q network as two rational transfers in s/w0 from the source EMF to the I and
+Q taps (fourth order over third), a complex tap-loading factor for each code of
+each axis, each quad as its complex transconductance for each code and sign, a
+tanh limiter on each tap, a second-order output resonance into the 100 ohm
+load, the two reference cells gated by refsel and det_en, and the detector as
+a square law with a one-pole filter and an offset. It is continuous time, so
+the bench steps the codes. Every parameter is a model parameter, set on a
+`.model` card that the `model` bench writes into its run folder. The bench simulates the blocks at the corner that it runs at
+(the core from its extraction), fits them, compiles the model with OpenVAF, and
+runs the model's 16 states from 90 to 100 GHz and its 16-state test mode beside
+the transistors' 16 states at 94 GHz.
+
+In the closing CI run the model's rms phase error at 94 GHz is within 0.03 to
+0.22 degrees of the transistors' at the four corners (row `model_agreement`,
+1.5 degrees), its own rms phase error over the band is 2.08 to 3.68 degrees
+(row `model_rms_phase`, 8 degrees), and its 16-state test mode recovers the
+phases within 1.71 to 2.31 degrees rms of its own AC phases. The planted
+fault `iqgen_q_shunt_decade` writes the I/Q network's Q shunt coil a decade
+off and is caught by the model's phase row. The model's compression comes from
+a DC knee of the quads and has no LNA term, so `make model-drive` is a
+pessimistic record (design failure "Model compression").
+
+## The control logic
+
+`flow/run.sh` takes `cupel_ctrl` through OpenROAD-flow-scripts (platform
+ihp-sg13g2) to a routed layout with a 2 ns clock, the kit's slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate, on one
+thread, and reads the setup and hold slack and the routing and antenna
+violations from the flow's reports.
+
 ## Run time
 
-The closing `.ci/run` on a clean clone of commit cb881a5, with an empty HOME,
-took 26 minutes 40 seconds of wall clock and 198 CPU minutes (196.2 user, 1.5
-system) on 8 cores. The run before it, of commit 7ef9dbf with the same
-figures, took 191 CPU minutes, so the 200-minute budget has little margin left. Most of it is the twelve test-mode runs (three 16.6 ns
-transients and one AC run each, about 9 CPU minutes a run; one of them ran its
-Q transient a second time with KLU), the twenty `states` and twenty `noise`
-runs, and the four function runs. On a 2-core machine that is about 99 minutes
-of simulation, inside CI's 120 minutes. The earlier CI took 343 CPU minutes;
-what brought it down: the test-mode AC points share one ngspice run, the
-kit's inverters replace the buffers after the bridges, the level shifters have
-8 devices where they had 16, the transients save only the nodes they measure,
-the circuit faults aim at the LNA bench and the core bench, and the operating
-point comes from gmin stepping in every state where a transient fallback had
-taken up to a minute a state. One test-mode transient alone takes 161 CPU
-seconds on an idle machine and about 205 with all 8 cores busy.
+The closing `.ci/run` on a clean clone of commit 7525642, with an empty HOME,
+took 26 minutes 46 seconds of wall clock and 177 CPU minutes (174.9 user, 2.1
+system) on 8 cores, with the model and flow benches and the model's planted
+fault in it. Most of it is the twelve test-mode runs (three 16.6 ns transients
+and one AC run each, 448 to 619 CPU seconds of ngspice a run; one ran a
+transient a second time with KLU), the twenty `states` and twenty `noise`
+runs, and the four function runs. The model bench takes 55 to 78 CPU seconds
+of ngspice a corner and the flow about 3 minutes on one thread. On a 2-core
+machine that is about 89 minutes, inside CI's 120 minutes. The run before the
+model and flow were added took 198 CPU minutes; the noise bench's post script
+then spent 24 of them grouping noise contributions by a quadratic search,
+which is now a lookup (48 s to 1 s a run). The earlier CI took 343 CPU
+minutes; what brought it down: the test-mode AC points share one ngspice run,
+the kit's inverters replace the buffers after the bridges, the level shifters
+have 8 devices where they had 16, the transients save only the nodes they
+measure, the circuit faults aim at short benches, and the operating point comes
+from gmin stepping in every state where a transient fallback had taken up to a
+minute a state.
