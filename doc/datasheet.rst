@@ -373,6 +373,59 @@ block as its schematic.
    relative to state 1 (``testmode`` bench, every corner and mismatch sample).
    The right panel shows each state's difference.
 
+Model records
+-------------
+
+Sweeps too long for CI run on the Verilog-A model, fitted at the same corner
+by the ``model`` bench. ``make model-drive`` steps the 16 states through ten
+input levels at 94 GHz. At typical (run of commit b36c26c, model) it gave:
+
+.. list-table:: Verilog-A model against input power, typical, 94 GHz
+   :header-rows: 1
+
+   * - Input (dBm)
+     - Mean gain (dB)
+     - rms phase error (deg)
+     - rms gain error (dB)
+     - State 2 phase shift (deg)
+   * - -45
+     - 9.58
+     - 2.52
+     - 0.21
+     - 0.00
+   * - -36
+     - 9.45
+     - 2.50
+     - 0.19
+     - 0.22
+   * - -30
+     - 9.03
+     - 2.71
+     - 0.16
+     - 0.86
+   * - -27
+     - 8.52
+     - 3.22
+     - 0.12
+     - 1.52
+   * - -24
+     - 7.65
+     - 4.16
+     - 0.09
+     - 2.43
+   * - -20
+     - 5.67
+     - 5.74
+     - 0.16
+     - 3.95
+
+The model's input P1dB comes out at -27.3 dBm, against -23.7 dBm from the
+transistors' ``drive`` bench. Its compression is a tanh with a knee fitted to
+the quads' DC transfer and has no LNA term, and the DC knee overstates the
+compression at 94 GHz, so this record is pessimistic and the ``drive`` row
+stands. The model's 16-state test mode at every corner is part of the
+``model`` bench in CI (the plot above).
+
 Test mode
 ---------
 
