@@ -146,23 +146,23 @@ def input_impedance(freqs, s11):
     return resistance, float(inductance), float(capacitance)
 
 
-def window_mean(times, values, start, stop):
+def window(times, values, start, stop):
+    """The values whose times lie in [start, stop], at least 10 of them."""
     times = numpy.asarray(times, dtype=float)
     values = numpy.asarray(values, dtype=float)
     inside = (times >= start) & (times <= stop)
     if numpy.count_nonzero(inside) < 10:
         raise DataError(f"fewer than 10 points from {start:g} to {stop:g} s")
-    return float(numpy.mean(values[inside]))
+    return values[inside]
+
+
+def window_mean(times, values, start, stop):
+    return float(numpy.mean(window(times, values, start, stop)))
 
 
 def window_peak(times, values, start, stop):
     """Half the peak-to-peak of a tone over a window."""
-    times = numpy.asarray(times, dtype=float)
-    values = numpy.asarray(values, dtype=float)
-    inside = (times >= start) & (times <= stop)
-    if numpy.count_nonzero(inside) < 10:
-        raise DataError(f"fewer than 10 points from {start:g} to {stop:g} s")
-    return float(numpy.ptp(values[inside]) / 2)
+    return float(numpy.ptp(window(times, values, start, stop)) / 2)
 
 
 def detector(times, reading, pins, windows):
