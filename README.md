@@ -226,7 +226,9 @@ violations from the flow's reports.
 The closing `.ci/run` on a clean clone of commit 7525642, with an empty HOME,
 took 26 minutes 46 seconds of wall clock and 177 CPU minutes (174.9 user, 2.1
 system) on 8 cores, with the model and flow benches and the model's planted
-fault in it. Most of it is the twelve test-mode runs (three 16.6 ns transients
+fault in it. A second run, of commit c42b7d3 (a change to the model fit that
+keeps its output), gave the same figures in 27 minutes 43 seconds and 185 CPU
+minutes (182.7 user, 2.2 system). Most of it is the twelve test-mode runs (three 16.6 ns transients
 and one AC run each, 448 to 619 CPU seconds of ngspice a run; one ran a
 transient a second time with KLU), the twenty `states` and twenty `noise`
 runs, and the four function runs. The model bench takes 55 to 78 CPU seconds
