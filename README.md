@@ -233,7 +233,7 @@ and one AC run each, 448 to 619 CPU seconds of ngspice a run; one ran a
 transient a second time with KLU), the twenty `states` and twenty `noise`
 runs, and the four function runs. The model bench takes 55 to 78 CPU seconds
 of ngspice a corner and the flow about 3 minutes on one thread. On a 2-core
-machine that is about 89 minutes, inside CI's 120 minutes. The run before the
+machine that is about 89 to 93 minutes, inside CI's 120 minutes. The run before the
 model and flow were added took 198 CPU minutes; the noise bench's post script
 then spent 24 of them grouping noise contributions by a quadratic search,
 which is now a lookup (48 s to 1 s a run). The earlier CI took 343 CPU
