@@ -24,12 +24,7 @@ DECK = """Cupel model: output of the 16 states against input power at 94 GHz
 vrefsel1 refsel1 0 0
 vrefsel0 refsel0 0 0
 vdet_en det_en 0 0
-ncupel rfin outp outn detp detn i_mag2 i_mag1 i_mag0 i_neg q_mag2 q_mag1 q_mag0 q_neg
-+ refsel1 refsel0 det_en 0 cupel_fit
-vsource source 0 dc 0 sin(0 {{amplitude}} 94e9)
-rsource source rfin 50
-rload outp outn 100
-.control
+{instance}.control
 pre_osdi cupel.osdi
 set num_threads=1
 {optran}{levels}.endc
@@ -57,7 +52,8 @@ def deck(header, table):
                                   step=model.TRAN_STEP, stop=STOP)
                      for n, amplitude in enumerate(LEVELS))
     return DECK.format(corner=model.corner_lines(header), codetable=model.CODETABLE.read_text(), first=LEVELS[0],
-                       controls=model.state_controls(table), optran=testmode.OPTRAN_OFF, levels=levels)
+                       controls=model.state_controls(table), optran=testmode.OPTRAN_OFF, levels=levels,
+                       instance=model.MODEL_INSTANCE.format(transient="sin(0 {amplitude} 94e9)"))
 
 
 def gains(folder):

@@ -111,11 +111,6 @@ def worst_error_pct(denominator, numerators, freqs, responses):
     return 100 * worst / scale
 
 
-def gain_at_centre(denominator, numerator):
-    """The complex value N(j) / D(j) at 94 GHz."""
-    return complex(evaluate(denominator, numerator, [CENTRE_HZ / 2, CENTRE_HZ, 2 * CENTRE_HZ])[1])
-
-
 def input_impedance(freqs, s11):
     """Series R, L and C of the 50 ohm input from its reflection over the band.
 

@@ -30,8 +30,8 @@ def test_shared_denominator_recovered():
     assert numerators[1] == pytest.approx(NUMERATOR_Q, abs=1e-6)
 
 
-def test_gain_at_centre():
-    gain = model_fit.gain_at_centre(DENOMINATOR, NUMERATOR_I)
+def test_value_at_centre():
+    gain = response(DENOMINATOR, NUMERATOR_I)[FREQS.index(94e9)]
     assert gain == pytest.approx((0.3 + 0.2j) / (1 + 0.8j - 1.5), abs=1e-12)
 
 
