@@ -33,6 +33,12 @@ set num_threads=1
 * because ngspice's transient fallback ended with the supplies part-way up its ramp.
 * A reset brings the fallback back, so it is switched off again after each one.
 optran 1 1 1 0 0 0
+
+* self-heating by each HBT's dtemp, from the point of the state before
+listing expand > thermal_listing.txt
+shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng --analysis
+set thermal_analysis = ( ac lin 11 90e9 100e9 )
+
 let k = 0
 while k < 16
   alterparam state = $&k
@@ -40,7 +46,7 @@ while k < 16
   optran 1 1 1 0 0 0
   * no plot of an earlier state is left for a failed analysis to write out
   destroy all
-  ac lin 11 90e9 100e9
+  source thermal.ng
 
   * transducer gain from 50 ohm into 100 ohm, and the input reflection
   let s21 = 2*sqrt(0.5)*(v(outp) - v(outn))
@@ -49,5 +55,7 @@ while k < 16
   wrdata $name s21 s11
   let k = k + 1
 end
+echo "thermal_passes_max = $&thermal_passes_max"
+echo "thermal_rise_max_k = $&thermal_rise_max"
 .endc
 .end

@@ -1,0 +1,167 @@
+"""Static electrothermal point of a deck's HBTs: each npn13G2's dtemp from its own dissipation.
+
+ngspice shares selft between npn13G2 instances, so every HBT runs with selft=0 and
+is heated by its dtemp instead. The deck lists its expanded netlist, this module
+writes an ngspice script that alternates an operating point with dtemp = P rth for
+every HBT until no dtemp moves by more than the tolerance, and the deck sources it.
+Called again after a reset, the script starts from the last point's dtemps.
+"""
+
+import argparse
+import pathlib
+import re
+import sys
+
+from cupel.data import DataError
+
+TOLERANCE_K = 0.2
+PASSES = 10
+FAILED_EXIT = 7
+
+# The kit's npn13G2 card: rth = 3.26e3 (4/Nx)^0.9 K/W once selft=1, and cth =
+# 1.6e-12 (Nx/4)^0.95 J/K whatever selft is. A selft=0 card keeps rth at 0, so Nx
+# is read back from cth. VBIC divides rth by the instance's area (the mismatch draw).
+RTH_NX4 = 3.26e3
+CTH_NX4 = 1.6e-12
+RTH_EXPONENT = 0.9
+CTH_EXPONENT = 0.95
+HBT_MODEL = re.compile(r":npn13g2_nx_vbic$", re.I)
+
+LINE = re.compile(r"^\s*\d+\s*:\s*(.*)$")
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)"
+
+
+class Device:
+    def __init__(self, name, model, area, multiplier):
+        self.name = name
+        self.model = model
+        self.area = area
+        self.multiplier = multiplier
+        self.rth = None
+
+
+def parameter(text, name, default=None):
+    match = re.search(rf"(?:^|\s){name}=\s*{NUMBER}(?=\s|$)", text, re.I)
+    if match:
+        return float(match.group(1))
+    if default is None:
+        raise DataError(f"no {name}= in: {text[:80]}")
+    return default
+
+
+def devices(listing):
+    """The bipolar devices of an expanded ngspice listing, with each one's thermal resistance in K/W."""
+    found = []
+    cth = {}
+    for raw in listing.splitlines():
+        match = LINE.match(raw)
+        if not match:
+            continue
+        text = match.group(1).strip()
+        fields = text.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".model" and len(fields) > 2 and HBT_MODEL.search(fields[1]):
+            cth[fields[1].lower()] = parameter(text, "cth")
+        elif fields[0][0] in "qQ":
+            models = [field for field in fields[1:] if "=" not in field and ":" in field]
+            if len(models) != 1:
+                raise DataError(f"no model on bipolar line: {text[:80]}")
+            found.append(Device(fields[0].lower(), models[0].lower(),
+                                parameter(text, "area", 1.0), parameter(text, "m", 1.0)))
+    if not found:
+        raise DataError("no bipolar devices in the listing")
+    for device in found:
+        if device.model not in cth:
+            raise DataError(f"{device.name}: model {device.model} is not an npn13G2 card in the listing")
+        if cth[device.model] <= 0 or device.area <= 0 or device.multiplier <= 0:
+            raise DataError(f"{device.name}: cth, area and m must be positive")
+        ratio = cth[device.model] / CTH_NX4
+        # each of m copies carries 1/m of the device's power
+        device.rth = RTH_NX4 * ratio ** (-RTH_EXPONENT / CTH_EXPONENT) / device.area / device.multiplier
+    return found
+
+
+def script(found, analysis=False, tolerance=TOLERANCE_K, passes=PASSES):
+    """ngspice commands for the static electrothermal point of these devices.
+
+    With analysis set, the deck's variable thermal_analysis holds its analysis as
+    a list of words, whose own operating point serves as every pass after the
+    first. A deck whose dtemps are nearly right from the point before then pays one
+    operating point more than without self-heating, not two.
+    """
+    count = len(found)
+    apply = []
+    for index, device in enumerate(found):
+        apply.append(f"let thermal_one = thermal_dt[{index}]")
+        apply.append(f"alter @{device.name}[dtemp] = $&thermal_one")
+    read = [f"let thermal_p[{index}] = @{device.name}[p]" for index, device in enumerate(found)]
+    rth = " ".join(f"{device.rth:.6g}" for device in found)
+    if analysis:
+        solve = ["if thermal_pass eq 0", "  op", "else", "  $thermal_analysis", "  set thermal_plot = $curplot", "end"]
+        finish = ["if thermal_pass eq 1", *("  " + line for line in apply), "  $thermal_analysis",
+                  "  set thermal_plot = $curplot", "end", "setplot $thermal_plot"]
+    else:
+        solve = ["op"]
+        finish = apply
+    lines = [
+        "*ng_script",
+        f"* static electrothermal point of {count} HBTs, written by cupel.thermal",
+        "setplot const",
+        "if $?thermal_started",
+        "else",
+        "  set thermal_started",
+        f"  let thermal_dt = vector({count})*0",
+        f"  let thermal_p = vector({count})*0",
+        f"  compose thermal_rth values {rth}",
+        "  let thermal_passes_max = 0",
+        "  let thermal_rise_max = 0",
+        "end",
+        "let thermal_pass = 0",
+        "let thermal_moved = 1e9",
+        f"while thermal_moved gt {tolerance:g}",
+        f"  if thermal_pass ge {passes}",
+        f"    echo \"thermal: no static electrothermal point after {passes} passes, last move $&thermal_moved K\"",
+        f"    quit {FAILED_EXIT}",
+        "  end",
+        *("  " + line for line in apply),
+        *("  " + line for line in solve),
+        "  setplot const",
+        *("  " + line for line in read),
+        "  let thermal_new = thermal_p*thermal_rth",
+        "  let thermal_moved = vecmax(abs(thermal_new - thermal_dt))",
+        "  let thermal_dt = thermal_new",
+        "  let thermal_pass = thermal_pass + 1",
+        "end",
+        "let thermal_rise = vecmax(thermal_dt)",
+        "if thermal_pass gt thermal_passes_max",
+        "  let thermal_passes_max = thermal_pass",
+        "end",
+        "if thermal_rise gt thermal_rise_max",
+        "  let thermal_rise_max = thermal_rise",
+        "end",
+        "echo \"# thermal: static electrothermal point, $&thermal_pass passes, hottest HBT $&thermal_rise K\"",
+        *finish,
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("listing", help="output of ngspice's 'listing expand'")
+    parser.add_argument("script", help="ngspice script to write")
+    parser.add_argument("--analysis", action="store_true",
+                        help="end the passes with the analysis in the deck's variable thermal_analysis")
+    args = parser.parse_args(argv)
+    try:
+        found = devices(pathlib.Path(args.listing).read_text())
+    except (OSError, DataError) as error:
+        sys.exit(f"thermal: {error}")
+    pathlib.Path(args.script).write_text(script(found, args.analysis))
+    hottest = max(found, key=lambda device: device.rth)
+    print(f"# thermal: {len(found)} HBTs, rth {min(d.rth for d in found):.4g} to {hottest.rth:.4g} K/W")
+
+
+if __name__ == "__main__":
+    main()
