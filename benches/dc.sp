@@ -26,6 +26,10 @@ xcupel rfin outp outn detp detn iref i_mag2 i_mag1 i_mag0 i_neg q_mag2 q_mag1 q_
 
 .control
 set num_threads=1
+
+* self-heating by each HBT's dtemp
+listing expand > thermal_listing.txt
+shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng
 * No transient operating point: where gmin and source stepping fail the run must fail,
 * because ngspice's transient fallback ended with the supplies part-way up its ramp.
 * A reset brings the fallback back, so it is switched off again after each one.
@@ -36,6 +40,7 @@ while k < 4
   alterparam point = $&k
   reset
   optran 1 1 1 0 0 0
+  source thermal.ng
   op
   set name = "nodes_{$&k}.txt"
   print all > $name
@@ -45,5 +50,7 @@ while k < 4
   end
   let k = k + 1
 end
+echo "thermal_passes_max = $&thermal_passes_max"
+echo "thermal_rise_max_k = $&thermal_rise_max"
 .endc
 .end

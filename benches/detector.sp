@@ -78,6 +78,10 @@ xsq sq_outp sq_outn tap_sq tap_sq tap_sq tap_sq sq_detp sq_detn vddd 0 vcc 0 vcc
 .control
 set num_threads=1
 
+* self-heating by each HBT's dtemp
+listing expand > thermal_listing.txt
+shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng
+
 * operating points: largest Vce, reverse Vbe and HBT power, det_en low and high, each reference
 set vce_max = 0
 set vbe_reverse_max = 0
@@ -90,6 +94,7 @@ while den_value < 2
     alterparam den_on = $&den_value
     alterparam ref_sel = $&ref_value
     reset
+    source thermal.ng
     op
     let vce = vector(21)
     let vbe = vector(21)
@@ -198,12 +203,14 @@ set state_sum = 0
 foreach k 1 5 9 13
   alterparam state = $k
   reset
+  source thermal.ng
   ac lin 1 94e9 94e9
   let magnitude = abs(v(outp) - v(outn)) + $state_sum
   set state_sum = "$&magnitude"
 end
 alterparam state = -1
 reset
+source thermal.ng
 ac lin 1 94e9 94e9
 let out = v(outp) - v(outn)
 let out_re = real(out)
@@ -214,6 +221,7 @@ set off_im = "$&out_im"
 set tap_c_off_ref = "$&tap_c_ff"
 alterparam ref_sel = 1
 reset
+source thermal.ng
 ac lin 1 94e9 94e9
 let out = v(outp) - v(outn)
 let out_re = real(out)
@@ -224,6 +232,7 @@ set i_im = "$&out_im"
 set tap_c_i_ref = "$&tap_c_ff"
 alterparam ref_sel = 2
 reset
+source thermal.ng
 ac lin 1 94e9 94e9
 let out = v(outp) - v(outn)
 let out_re = real(out)
@@ -235,6 +244,7 @@ set tap_c_q_ref = "$&tap_c_ff"
 alterparam den_on = 0
 alterparam ref_sel = 0
 reset
+source thermal.ng
 ac lin 1 94e9 94e9
 let tap_c_off_ff = 1e15 * imag(i(vprobe_ip) / v(ip)) / (2 * pi * 94e9)
 let state_mean = $state_sum / 4
@@ -260,6 +270,7 @@ echo "tap_c_on_min_ff = $&tap_c_on_min_ff"
 alterparam tap_ac = 0
 alterparam out_ac = 0.5
 reset
+source thermal.ng
 ac lin 1 94e9 94e9
 let omega = 2 * pi * 94e9
 let out_c_ff = 1e15 * imag(-i(vsq_p1) / v(sq_outp)) / omega
@@ -275,6 +286,7 @@ set pin_gain_value = "$&pin_gain"
 alterparam out_ac = 0
 alterparam cm_ac = 1
 reset
+source thermal.ng
 ac lin 1 94e9 94e9
 let cm_gain = abs(v(sq_outp) + v(sq_outn)) / 2
 set cm_gain_value = "$&cm_gain"
@@ -283,6 +295,7 @@ set cm_gain_value = "$&cm_gain"
 alterparam cm_ac = 0
 alterparam z_ac = 1
 reset
+source thermal.ng
 ac dec 50 1e8 1e12
 let z = abs(v(sq_detn))
 let z_corner = z[0] / sqrt(2)
@@ -300,6 +313,7 @@ let cm_drive = level / (2 * $cm_gain_value)
 alterparam half = $&half_drive
 alterparam cm_amp = $&cm_drive
 reset
+source thermal.ng
 * A common-mode tone moved the reading by 1 to 2 percent from run to run at reltol 1e-4.
 option reltol=1e-6 method=gear
 save sq_detp sq_detn sq_outp sq_outn
@@ -334,5 +348,7 @@ echo "vce_max_v = $vce_max"
 echo "vbe_reverse_max_v = $vbe_reverse_max"
 echo "hbt_power_max_uw = $hbt_power_max_uw"
 echo "squarer_power_max_uw = $squarer_power_max_uw"
+echo "thermal_passes_max = $&thermal_passes_max"
+echo "thermal_rise_max_k = $&thermal_rise_max"
 .endc
 .end

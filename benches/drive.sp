@@ -33,6 +33,10 @@ xcupel rfin outp outn detp detn iref i_mag2 i_mag1 i_mag0 i_neg q_mag2 q_mag1 q_
 
 .control
 set num_threads=1
+
+* self-heating by each HBT's dtemp
+listing expand > thermal_listing.txt
+shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng
 * No transient operating point: where gmin and source stepping fail the run must fail,
 * because ngspice's transient fallback ended with the supplies part-way up its ramp.
 * A reset brings the fallback back, so it is switched off again after each one.
@@ -47,6 +51,7 @@ while n < 8
   alterparam amplitude = $&amplitude_now
   reset
   optran 1 1 1 0 0 0
+  source thermal.ng
   tran 1p 3n 0 1p
   let out = v(outp) - v(outn)
   set name = "drive_{$&n}.dat"
@@ -58,8 +63,11 @@ end
 alterparam amplitude = 39.91m
 reset
 optran 1 1 1 0 0 0
+source thermal.ng
 tran 1p 6n 0 1p
 let out = v(outp) - v(outn)
 wrdata drive_long.dat out
+echo "thermal_passes_max = $&thermal_passes_max"
+echo "thermal_rise_max_k = $&thermal_rise_max"
 .endc
 .end

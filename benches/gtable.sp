@@ -30,9 +30,14 @@ rload outp outn 100
 
 .control
 set num_threads=1
+
+* self-heating by each HBT's dtemp
+listing expand > thermal_listing.txt
+shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng
 foreach code 7 0 1 2 3 4 5 6
   alterparam icode = $code
   reset
+  source thermal.ng
   ac lin 1 94e9 94e9
   let g = v(outp) - v(outn)
   let mag = abs(g)
@@ -49,5 +54,7 @@ foreach code 7 0 1 2 3 4 5 6
   echo "g{$code}_mag = $&ratio"
   echo "g{$code}_deg = $&shift"
 end
+echo "thermal_passes_max = $&thermal_passes_max"
+echo "thermal_rise_max_k = $&thermal_rise_max"
 .endc
 .end

@@ -34,10 +34,15 @@ rload outp outn 100
 .control
 set num_threads=1
 optran 1 1 1 0 0 0
+
+* self-heating by each HBT's dtemp
+listing expand > thermal_listing.txt
+shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng
 foreach code 1 2 3 4 5 6 7
   alterparam icode = $code
   reset
   optran 1 1 1 0 0 0
+  source thermal.ng
   destroy all
   save vprobe_p#branch vprobe_n#branch
   dc vdrive -0.3 0.3 0.01
@@ -45,5 +50,7 @@ foreach code 1 2 3 4 5 6 7
   set name = "model_compression_{$code}.dat"
   wrdata $name idiff
 end
+echo "thermal_passes_max = $&thermal_passes_max"
+echo "thermal_rise_max_k = $&thermal_rise_max"
 .endc
 .end

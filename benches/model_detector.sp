@@ -22,6 +22,11 @@ vddd vddd 0 {vddd}
 set num_threads=1
 optran 1 1 1 0 0 0
 
+* self-heating by each HBT's dtemp
+listing expand > thermal_listing.txt
+shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng
+source thermal.ng
+
 * filter: impedance at detn, whose corner gives tau
 save detp detn outp outn
 ac dec 40 1e8 1e12
@@ -40,5 +45,7 @@ let det = v(detp) - v(detn)
 let pins = v(outp) - v(outn)
 linearize det pins
 wrdata model_detector_tran.dat det pins
+echo "thermal_passes_max = $&thermal_passes_max"
+echo "thermal_rise_max_k = $&thermal_rise_max"
 .endc
 .end

@@ -43,10 +43,15 @@ xw_outn outn 0 cparasitic c=6f
 .control
 set num_threads=1
 optran 1 1 1 0 0 0
+
+* self-heating by each HBT's dtemp
+listing expand > thermal_listing.txt
+shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset
   optran 1 1 1 0 0 0
+  source thermal.ng
   destroy all
   save rfin ip in qp qn
   ac lin 11 90e9 100e9
@@ -56,5 +61,7 @@ foreach code 0 1 2 3 4 5 6 7
   set name = "model_frontend_{$code}.dat"
   wrdata $name s11 vi vq
 end
+echo "thermal_passes_max = $&thermal_passes_max"
+echo "thermal_rise_max_k = $&thermal_rise_max"
 .endc
 .end

@@ -61,6 +61,10 @@ xw_outn outn 0 cparasitic c=6f
 set num_threads=1
 optran 1 1 1 0 0 0
 
+* self-heating by each HBT's dtemp
+listing expand > thermal_listing.txt
+shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng
+
 * each axis alone, every magnitude and sign, the other axis at code 0
 foreach axis 0 1
   foreach sign 0 1
@@ -84,6 +88,7 @@ foreach axis 0 1
       end
       reset
       optran 1 1 1 0 0 0
+      source thermal.ng
       destroy all
       save ip in qp qn outp outn
       ac lin 11 90e9 100e9
@@ -118,6 +123,7 @@ foreach axis 0 1
     end
     reset
     optran 1 1 1 0 0 0
+    source thermal.ng
     destroy all
     save ip in qp qn outp outn
     ac lin 11 90e9 100e9
@@ -127,5 +133,7 @@ foreach axis 0 1
     wrdata $name vi vq vout
   end
 end
+echo "thermal_passes_max = $&thermal_passes_max"
+echo "thermal_rise_max_k = $&thermal_rise_max"
 .endc
 .end

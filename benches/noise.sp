@@ -35,6 +35,12 @@ set num_threads=1
 * because ngspice's transient fallback ended with the supplies part-way up its ramp.
 * A reset brings the fallback back, so it is switched off again after each one.
 optran 1 1 1 0 0 0
+
+* self-heating by each HBT's dtemp, from the point of the state before
+listing expand > thermal_listing.txt
+shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng --analysis
+set thermal_analysis = ( noise v(outp, outn) vsource lin 1 94e9 94e9 1 )
+
 let k = 0
 while k < 16
   alterparam state = $&k
@@ -42,10 +48,12 @@ while k < 16
   optran 1 1 1 0 0 0
   * no plot of an earlier state is left for a failed analysis to write out
   destroy all
-  noise v(outp, outn) vsource lin 1 94e9 94e9 1
+  source thermal.ng
   set name = "noise_{$&k}.txt"
   print all > $name
   let k = k + 1
 end
+echo "thermal_passes_max = $&thermal_passes_max"
+echo "thermal_rise_max_k = $&thermal_rise_max"
 .endc
 .end

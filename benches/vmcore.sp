@@ -49,11 +49,17 @@ rload outp outn 100
 
 .control
 set num_threads=1
+
+* self-heating by each HBT's dtemp, from the point of the state before
+listing expand > thermal_listing.txt
+shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng --analysis
+set thermal_analysis = ( ac lin 11 90e9 100e9 )
+
 let k = 0
 while k < 16
   alterparam state = $&k
   reset
-  ac lin 11 90e9 100e9
+  source thermal.ng
 
   * Transducer gain from one axis's 150 ohm differential source into 100 ohm,
   * and the reflection that the I axis source sees.
@@ -63,5 +69,7 @@ while k < 16
   wrdata $name s21 s11
   let k = k + 1
 end
+echo "thermal_passes_max = $&thermal_passes_max"
+echo "thermal_rise_max_k = $&thermal_rise_max"
 .endc
 .end

@@ -1,12 +1,9 @@
 * Test-mode detector: reference cells into the output, squarer with a common-mode replica, RC filter
 .subckt detector outp outn ip in qp qn detp detn det_enb seli selib selq selqb ib vcc gnd
 
-* Self-heating is off (selft=0) on every HBT here. The squarer, its replica,
-* cascodes and bias diode carry tens of uA, far under the 1 mW at which the kit
-* would turn it on. The reference cells carry nothing in normal mode, and 1 mA at
-* up to 1.4 V (1.3 to 1.5 mW) each with det_en high; with their self-heating on,
-* the operating point failed in one of six test-mode runs at slow_hot, so the
-* benches do not show their warming in test mode (see the pending list).
+* Every HBT keeps selft=0 because ngspice shares selft between instances. The
+* benches heat each device by its dtemp from its own dissipation instead. Each
+* reference HBT dissipates 1.3 to 1.5 mW with det_en high, about 16 K.
 
 * reference tail bias from ib
 xmp_ib ib ib vcc vcc sg13_hv_pmos w=20u l=2u ng=4

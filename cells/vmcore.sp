@@ -7,11 +7,9 @@
 * Every quad and dump device is four Nx=1 instances, each with its own area draw.
 * Nx=1 keeps the base load near its floor, and 0.63 mA per instance at full code
 * sits below the fT peak, so the pairs compress less.
-* Self-heating is off (selft=0) on every HBT here: none dissipates more than about
-* 1 mW (0.75 mA at 1.3 V in a dump pair at slow_hot), the level under which the kit
-* leaves it off by default, and with it on the whole circuit's operating point failed
-* in some mismatch samples. Leaving out the 10 K rise of a full-code device moves its
-* gm by about 3 percent at the same current.
+* Every HBT keeps selft=0 because ngspice shares selft between instances, and the
+* benches heat each device by its dtemp from its own dissipation. A full-code device
+* dissipates about 0.8 mW and runs about 9 K hot, a device of an idle pair none.
 
 * I pair A
 xqiap1 outp ip eia gnd npn13G2 Nx=1 selft=0

@@ -57,7 +57,7 @@ def block_deck(body, header, netlist, stdcells):
 def transistor_deck(body, header, netlist, stdcells):
     """The states deck at 94 GHz only, each state's S21 and S11 written as transistor_K.dat."""
     replacements = (
-        ("ac lin 11 90e9 100e9", "save rfin outp outn\n  ac lin 1 94e9 94e9"),
+        ("set thermal_analysis = ( ac lin 11 90e9 100e9 )", "set thermal_analysis = ( ac lin 1 94e9 94e9 )"),
         ('set name = "states_{$&k}.dat"', 'set name = "transistor_{$&k}.dat"'),
     )
     for old, new in replacements:

@@ -13,8 +13,8 @@ import resource
 import subprocess
 import sys
 
-from cupel import recover
-from cupel.data import DataError, print_figure
+from cupel import recover, thermal
+from cupel.data import DataError, print_figure, read_columns
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "testmode.sp"
@@ -24,11 +24,13 @@ SETTINGS = {"off": 0, "i": 1, "q": 2}
 AC_STATES = (1, 5, 9, 13)
 ZERO_CODES = -1
 STOP_NS = 16.6
+# a reading's window opens 1.6 ns after its code change
+READING_DELAY = 1.6e-9
 
-# `make testmode-warming` sets this: the reference cells' self-heating on, a cold
-# start, and the sequence begun this many ns after test_en rises.
+# `make testmode-selft` sets this: the kit's own self-heating (selft=1) on every
+# HBT, a cold start, and the sequence begun this many ns after test_en rises.
 WARM_UP = "TESTMODE_WARM_UP_NS"
-REFERENCE_HBT = re.compile(r"^(xqr[iq][abd]_[pn] .*\bnpn13G2\b.*\bselft=)0\b", re.M | re.I)
+HBT_SELFT = re.compile(r"^(x\S+ .*\bnpn13G2\b.*\bselft=)0\b", re.M | re.I)
 
 # The configuration's operating-point options (node shunt, gmin steps) reach these
 # decks through the corner header. ngspice's transient operating point is switched off
@@ -40,6 +42,7 @@ OPTRAN_OFF = "optran 1 1 1 0 0 0\n"
 TRANSIENT = """.control
 set num_threads=1
 """ + OPTRAN_OFF + """save v(detp) v(detn) v(reading4) v(reading3) v(reading2) v(reading1) v(reading0)
+source {point}
 tran 1p {stop}n 0 1p
 let detector = v(detp) - v(detn)
 let code = 16*(v(reading4) gt 0.6) + 8*(v(reading3) gt 0.6) + 4*(v(reading2) gt 0.6) + 2*(v(reading1) gt 0.6) + (v(reading0) gt 0.6)
@@ -74,10 +77,13 @@ r_reading1 reading1 vss {r_low}
 r_reading0 reading0 vss {r_low}
 .ends cupel_logic_held
 """
+THERMAL_SETUP = """listing expand > thermal_listing.txt
+shell PYTHONPATH={root} python3 -m cupel.thermal thermal_listing.txt thermal.ng{analysis}
+"""
 AC_CASE = """alterparam ref_setting = {setting}
 alterparam state = {state}
 reset
-""" + OPTRAN_OFF + """ac lin 1 94e9 94e9
+""" + OPTRAN_OFF + """source thermal.ng
 let gain = v(outp) - v(outn)
 wrdata {output} gain
 """
@@ -141,18 +147,49 @@ def ac_deck(body, header, netlist, stdcells, runs):
     cases = "".join(AC_CASE.format(setting=setting, state=state, output=f"{name}.dat")
                     for name, setting, state in runs)
     params = f".param ref_setting=0 ac_run=1 state={runs[0][2]} warm_up=0"
-    control = f"{LOGIC_HELD}.control\nset num_threads=1\n{OPTRAN_OFF}{cases}.endc\n"
+    setup = THERMAL_SETUP.format(root=ROOT, analysis=" --analysis")
+    control = (f"{LOGIC_HELD}.control\nset num_threads=1\n{OPTRAN_OFF}{setup}"
+               f"set thermal_analysis = ( ac lin 1 94e9 94e9 )\n{cases}.endc\n")
     deck, count = LOGIC_INSTANCE.subn(r"\1cupel_logic_held", compose(body, header, netlist, stdcells, params, control))
     if count != 1:
         raise DataError(f"{BODY.name}: {count} instances of cupel_logic, expected one")
     return deck
 
 
+def thermal_point(folder, name, deck):
+    """A transient deck's static electrothermal point, found with the logic held in reset.
+
+    The co-simulated logic allows one analysis a run, so the point is found in a run
+    of its own, whose outputs sit where the transient's operating point has them.
+    Writes NAME_point.ng, which sets every HBT's dtemp, and returns its name with
+    the devices and their rises.
+    """
+    held, count = LOGIC_INSTANCE.subn(r"\1cupel_logic_held", deck)
+    if count != 1:
+        raise DataError(f"{name}: {count} instances of cupel_logic, expected one")
+    # the last control block holds the analysis; the code table's comes before it
+    blocks = list(re.finditer(r"^\.control\n.*?^\.endc\n", held, re.M | re.S))
+    if not blocks:
+        raise DataError(f"{name}: no control block")
+    control = blocks[-1]
+    setup = THERMAL_SETUP.format(root=ROOT, analysis="")
+    point_control = (f"{LOGIC_HELD}.control\nset num_threads=1\n{OPTRAN_OFF}{setup}"
+                     "source thermal.ng\nsetplot new\nlet point_rise = const.thermal_dt\n"
+                     "wrdata point_rise.txt point_rise\n.endc\n")
+    simulate(folder, f"{name}_thermal", held[:control.start()] + point_control + held[control.end():])
+
+    found = thermal.devices((folder / "thermal_listing.txt").read_text())
+    rises = [row[1] for row in read_columns(folder / "point_rise.txt", 2)]
+    script = f"{name}_point.ng"
+    (folder / script).write_text(thermal.point(found, rises))
+    return script, found, rises
+
+
 def heated(netlist, folder):
-    """A copy of the cells netlist with the reference cells' self-heating on."""
-    text, count = REFERENCE_HBT.subn(r"\g<1>1", pathlib.Path(netlist).read_text())
-    if count != 12:
-        raise DataError(f"{netlist}: {count} reference HBTs with selft=0, expected 12")
+    """A copy of the cells netlist with selft=1 on every HBT, which ngspice would share among them anyway."""
+    text, count = HBT_SELFT.subn(r"\g<1>1", pathlib.Path(netlist).read_text())
+    if count == 0 or HBT_SELFT.search(text):
+        raise DataError(f"{netlist}: {count} HBTs turned to selft=1, and some left at selft=0")
     path = folder / "cells_heated.spice"
     path.write_text(text)
     return str(path)
@@ -179,10 +216,19 @@ def main():
     try:
         if warm_up:
             netlist = heated(netlist, folder)
+        rise, settle_tail = 0.0, 0.0
         for setting, value in SETTINGS.items():
             params = f".param ref_setting={value} ac_run=0 state=0 warm_up={warm_up:g}"
-            control = TRANSIENT.format(stop=f"{STOP_NS + warm_up:g}", output=f"testmode_{setting}.dat")
-            retries += simulate(folder, f"testmode_{setting}", compose(body, header, netlist, stdcells, params, control))
+            name = f"testmode_{setting}"
+            control = TRANSIENT.format(stop=f"{STOP_NS + warm_up:g}", output=f"{name}.dat", point="{point}")
+            deck = compose(body, header, netlist, stdcells, params, control)
+            if warm_up:
+                retries += simulate(folder, name, deck.replace("source {point}\n", ""))
+                continue
+            point, found, rises = thermal_point(folder, name, deck)
+            rise = max(rise, *rises)
+            settle_tail = max(settle_tail, thermal.tail(found, rises, READING_DELAY))
+            retries += simulate(folder, name, deck.replace("{point}", point))
         runs = [(f"testmode_ac_{k}", 0, state) for k, state in enumerate(AC_STATES)]
         # both codes at zero: the feedthrough, and each reference on its own
         runs += [(f"testmode_ac_zero_{setting}", value, ZERO_CODES) for setting, value in SETTINGS.items()]
@@ -193,7 +239,12 @@ def main():
         sys.exit(f"testmode: {error}")
 
     if warm_up:
+        print("# thermal: the kit's self-heating, selft=1 on every HBT, from a cold start")
         print_figure("warm_up_ns", warm_up, unit_digits=1)
+    else:
+        print("# thermal: static electrothermal point of each transient's operating point, found with the logic held")
+        print_figure("thermal_rise_max_k", rise)
+        print_figure("quad_thermal_tail_k", settle_tail)
     recover.report(result)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print_figure("op_klu_runs", retries, unit_digits=0)

@@ -8,6 +8,7 @@ Called again after a reset, the script starts from the last point's dtemps.
 """
 
 import argparse
+import math
 import pathlib
 import re
 import sys
@@ -38,6 +39,7 @@ class Device:
         self.area = area
         self.multiplier = multiplier
         self.rth = None
+        self.tau = None
 
 
 def parameter(text, name, default=None):
@@ -79,6 +81,8 @@ def devices(listing):
         ratio = cth[device.model] / CTH_NX4
         # each of m copies carries 1/m of the device's power
         device.rth = RTH_NX4 * ratio ** (-RTH_EXPONENT / CTH_EXPONENT) / device.area / device.multiplier
+        # VBIC scales cth by the area as it scales rth down, so tau is the card's
+        device.tau = RTH_NX4 * ratio ** (-RTH_EXPONENT / CTH_EXPONENT) * cth[device.model]
     return found
 
 
@@ -102,8 +106,8 @@ def script(found, analysis=False, tolerance=TOLERANCE_K, passes=PASSES):
         finish = ["if thermal_pass eq 1", *("  " + line for line in apply), "  $thermal_analysis",
                   "  set thermal_plot = $curplot", "end", "setplot $thermal_plot"]
     else:
-        solve = ["op"]
-        finish = apply
+        solve = ["op", "set thermal_plot = $curplot"]
+        finish = [*apply, "setplot $thermal_plot"]
     lines = [
         "*ng_script",
         f"* static electrothermal point of {count} HBTs, written by cupel.thermal",
@@ -145,6 +149,27 @@ def script(found, analysis=False, tolerance=TOLERANCE_K, passes=PASSES):
         "",
     ]
     return "\n".join(lines)
+
+
+def point(found, rises):
+    """ngspice commands that set each device's dtemp to a point found before, for a transient."""
+    if len(rises) != len(found):
+        raise DataError(f"{len(rises)} temperature rises for {len(found)} HBTs")
+    lines = ["*ng_script", "* static electrothermal point of the operating point, written by cupel.thermal"]
+    lines += [f"alter @{device.name}[dtemp] = {rise:.6g}" for device, rise in zip(found, rises)]
+    return "\n".join(lines) + "\n"
+
+
+def tail(found, rises, delay, within=".xvm."):
+    """The largest rise of the devices whose names hold `within` still to come `delay` seconds after a step.
+
+    A modulator device's dissipation steps with its code between none and the most
+    it takes at any point, so the hottest such device bounds the step.
+    """
+    chosen = [(device, rise) for device, rise in zip(found, rises) if within in device.name]
+    if not chosen:
+        raise DataError(f"no HBT whose name holds {within!r}")
+    return max(rise * math.exp(-delay / device.tau) for device, rise in chosen)
 
 
 def main(argv=None):

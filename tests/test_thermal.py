@@ -36,6 +36,7 @@ def test_script_alters_every_device_and_stops_by_count():
     assert f"if thermal_pass ge {thermal.PASSES}" in text
     assert f"quit {thermal.FAILED_EXIT}" in text
     assert "$thermal_analysis" not in text
+    assert text.rstrip().endswith("setplot $thermal_plot")
 
 
 def test_script_rth_order_matches_devices():
