@@ -1,6 +1,11 @@
 LNA and balun at 94 GHz: gain, S11, noise figure, supply current and Vce
+.include $ROOT/benches/route.inc
 
-vcc vcc 0 dc {vdd}
+* Each copy has its own supply and route, so that the copies share only ground.
+vsupply supply 0 dc {vdd}
+xroute supply vcc supply_route
+vsupply2 supply2 0 dc {vdd}
+xroute2 supply2 vcc2 supply_route
 
 * copy 1: LNA and balun into 50 ohm differential, PTAT bias as from the chip
 * The source resistor is noiseless and its 290 K noise is added by hand below.
@@ -8,26 +13,33 @@ bbias ib 0 i = 100u*(temper + 273.15)/300.15
 vs src 0 dc 0 ac 1
 rs src rfin 50 noisy=0
 xlna rfin out ib vcc 0 lna
-xbalun out vcc s1 s2 ct balun
+xrfeed vcc vcc_bal 0 rppd w=60u l=0.5u
+xdec_bal vcc_bal 0 decap
+xbalun out vcc_bal s1 s2 ct balun
 vct ct 0 dc {vdd-0.4}
 rl s1 s2 50 noisy=0
 
 * copy 2: the same into the I/Q network and the modulator at I = +5, Q = +5,
-* biased through the modulator's own mirror and base bias as in the whole circuit
-biref vcc iref i = 100u*(temper + 273.15)/300.15
+* biased through the modulator's own mirror and base bias, with the supply network
+* of the whole circuit
+biref vcc2 iref i = 100u*(temper + 273.15)/300.15
 .nodeset v(iref)=0.9
 vs2 src2 0 dc 0 ac 1
 rs2 src2 rfin2 50
-xlna2 rfin2 out2 ib_lna2 vcc 0 lna
-xbalun2 out2 vcc t1 t2 vb balun
+xlna2 rfin2 out2 ib_lna2 vcc2 0 lna
+xrfeed2 vcc2 vcc_bal2 0 rppd w=60u l=0.5u
+xdec_bal2 vcc_bal2 0 decap
+xbalun2 out2 vcc_bal2 t1 t2 vb balun
 vsense1 t1 inp dc 0
 vsense2 t2 inn dc 0
 xiq inp inn ip in qp qn 0 iqgen
 vdet det 0 1.2
 vhi hi 0 {vdd}
-xvm ip in qp qn outp outn vb iref ib_lna2 det hi 0 hi 0 hi 0 hi 0 0 hi 0 hi 0 hi 0 hi vcc 0 vmcore
-xcp outp vcc coil l=60p
-xcn outn vcc coil l=60p
+xvm ip in qp qn outp outn vb iref ib_lna2 det hi 0 hi 0 hi 0 hi 0 0 hi 0 hi 0 hi 0 hi vcc2 0 vmcore
+xcp outp vcc2 coil l=60p
+xcn outn vcc2 coil l=60p
+xdec_out vcc2 0 decap
+xdec_core vcc2 0 decap
 rload outp outn 100
 
 * poly resistor noise check against an ideal resistor
@@ -41,7 +53,7 @@ rref nref 0 1k
 .control
 set num_threads=1
 op
-let isupply_ma = -i(vcc)*1e3
+let isupply_ma = -i(vsupply)*1e3
 let vce_q1 = v(xlna.xstage1.m1) - v(xlna.xstage1.e1)
 let vce_q2 = v(xlna.c1) - v(xlna.xstage1.m1)
 let vce_q3 = v(xlna.xstage2.m2) - v(xlna.xstage2.e2)

@@ -4,7 +4,7 @@
 
 * signal path
 xlna rfin lna_out ib_lna vcc gnd lna
-xbalun lna_out vcc bal_p bal_n vb balun
+xbalun lna_out vcc_bal bal_p bal_n vb balun
 xiqgen bal_p bal_n ip in qp qn gnd iqgen
 xvm ip in qp qn outp outn vb iref ib_lna ib_det
 + i_mag2_h i_mag1_h i_mag0_h i_neg_h q_mag2_h q_mag1_h q_mag0_h q_neg_h
@@ -13,6 +13,14 @@ xvm ip in qp qn outp outn vb iref ib_lna ib_det
 * output coils feed vcc to the quad collectors and tune out their capacitance
 xoutp outp vcc coil l=60p
 xoutn outn vcc coil l=60p
+
+* Local decoupling at the supply end of every RF load. The balun primary, which is
+* the second LNA stage's load, takes its own feed like the first stage inside the
+* LNA, so that the two stages share no RF impedance.
+xrfeed_bal vcc vcc_bal gnd rppd w=60u l=0.5u
+xdec_bal vcc_bal gnd decap
+xdec_out vcc gnd decap
+xdec_core vcc gnd decap
 
 * test-mode detector
 xdet outp outn ip in qp qn detp detn det_en_b sel_i_h sel_i_hb sel_q_h sel_q_hb ib_det vcc gnd detector

@@ -1,11 +1,11 @@
 * lna: two-stage cascode npn13G2 LNA for 94 GHz
 * The stages are subcircuits of their own, so that the stability bench can break
 * the interstage node between them.
-* Self-heating is off (selft=0) on every HBT. With it on, the whole circuit's
-* operating point failed in two of three test-mode runs at slow_cold, at the
-* amplifiers and their references. In this block's own bench it moves the gain at
-* 94 GHz by 0.14 to 0.43 dB, the noise figure by 0.06 to 0.2 dB and the stage current
-* by 1 to 3 percent, all in the amplifier's favour with it off, and mu not at all.
+* Every HBT has selft=0. The kit's default is selft=1 at any dissipation, with no
+* threshold (rth 3.26 K/mW at Nx=4), but ngspice shares selft between all npn13G2
+* instances of a netlist. The cells therefore keep it off, and every bench takes
+* the static electrothermal point instead, with each device's dtemp from its own
+* dissipation and rth.
 
 .subckt lna rfin out ib vcc gnd
 xbias ib cas1 cas2 ref1 ref2 vcc gnd lna_bias
@@ -66,7 +66,11 @@ xced1 ed1 gnd cap_cmim w=36.5u l=36.5u
 
 xrs1 cas1 cb1 gnd rppd w=4u l={rcas*4u/260}
 xq2 c1 cb1 m1 gnd npn13G2 Nx=4 selft=0
-xlc1 c1 vcc coil l={lc1}
+xlc1 c1 vcc1 coil l={lc1}
+
+* own feed and decoupling, so that stage 1 shares no RF impedance with stage 2
+xrfeed vcc vcc1 gnd rppd w=60u l=0.5u
+xdec vcc1 gnd decap
 
 * estimated wire loads
 xw1 b1 gnd cparasitic c=3f

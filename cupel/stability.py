@@ -1,10 +1,11 @@
 """LNA stability figures: Edwards-Sinsky mu and a Nyquist test at the interstage plane.
 
-The stability bench writes two wrdata files into $SIGNOFF_DIR. The first holds the
-two-port S parameters of the LNA with its balun, the second the reflection
-coefficients looking both ways from the interstage node with both ports terminated.
-The loop product of those two encircles 1 when the interstage oscillates, even where
-mu of the whole two-port passes.
+The stability bench writes its wrdata files into $SIGNOFF_DIR. One holds the
+two-port S parameters of the LNA with its balun behind the bench's 100 pH supply
+route, another the reflection coefficients looking both ways from the interstage
+node with both ports terminated. The loop product of those two encircles 1 when the
+interstage oscillates, even where mu of the whole two-port passes. The supply sweeps
+write one S-parameter file per point and a list of the points they ran.
 """
 
 import cmath
@@ -18,6 +19,15 @@ LOOP_FILE = "stability_interstage.txt"
 SPARAMS_COLUMNS = ["frequency", "s11_re", "s11_im", "s12_re", "s12_im",
                    "s21_re", "s21_im", "s22_re", "s22_im"]
 LOOP_COLUMNS = ["frequency", "gamma1_re", "gamma1_im", "gamma2_re", "gamma2_im"]
+
+# Each supply point is the route's inductance, then the wire to the stage-1 coil's
+# decoupling, then the wire to the balun primary's, all in pH.
+SUPPLY_POINTS_FILE = "stability_supply_points.txt"
+SUPPLY_FILE = "stability_supply_{}_{}_{}.txt"
+
+# The sweeps must reach their ends: the route from 0 to 1 nH with no wire, and at
+# 100 pH of route the wires to 40 pH, together and each alone.
+SUPPLY_ENDS = [(0, 0, 0), (1000, 0, 0), (100, 40, 40), (100, 40, 0), (100, 0, 40)]
 
 # A Nyquist count needs a dense sweep, so a loop file this short is refused.
 MIN_LOOP_ROWS = 16
@@ -84,6 +94,41 @@ def mu_min(data):
     return values[index], data["frequency"][index]
 
 
+def supply_points(path):
+    """Read the sweep's list of points, three whole numbers of pH each."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise StabilityDataError(f"missing stability data {path}")
+    fields = path.read_text().split()
+    if not fields or len(fields) % 3:
+        raise StabilityDataError(f"{path}: {len(fields)} numbers, not a whole number of points")
+    try:
+        values = [int(field) for field in fields]
+    except ValueError:
+        raise StabilityDataError(f"{path}: a point is not a whole number of pH") from None
+    if any(value < 0 for value in values):
+        raise StabilityDataError(f"{path}: negative inductance")
+    points = [tuple(values[index:index + 3]) for index in range(0, len(values), 3)]
+    if len(set(points)) != len(points):
+        raise StabilityDataError(f"{path}: a point is listed twice")
+    for end in SUPPLY_ENDS:
+        if end not in points:
+            raise StabilityDataError(f"{path}: the sweep does not reach {end} pH")
+    return points
+
+
+def supply_mu_min(folder):
+    """Least mu over every supply point, with its frequency and the point itself."""
+    folder = pathlib.Path(folder)
+    worst = None
+    for point in supply_points(folder / SUPPLY_POINTS_FILE):
+        data = read_table(folder / SUPPLY_FILE.format(*point), SPARAMS_COLUMNS)
+        least, where = mu_min(data)
+        if worst is None or least < worst[0]:
+            worst = (least, where, point)
+    return worst
+
+
 def encirclements(loop):
     """Net clockwise encirclements of 1 by the loop product over the whole Nyquist contour.
 
@@ -125,11 +170,17 @@ def figures(folder):
     loop_data = read_table(folder / LOOP_FILE, LOOP_COLUMNS, MIN_LOOP_ROWS)
     loop = loop_product(loop_data)
     least, where = mu_min(sparams)
+    supply_least, supply_where, (route, stage1, balun) = supply_mu_min(folder)
     return {
         "mu_min": least,
         "interstage_encirclements": abs(encirclements(loop)),
         "interstage_margin": margin(loop),
         "mu_min_ghz": where / 1e9,
+        "mu_supply_min": supply_least,
+        "mu_supply_min_ghz": supply_where / 1e9,
+        "mu_supply_route_ph": route,
+        "mu_supply_stage1_wire_ph": stage1,
+        "mu_supply_balun_wire_ph": balun,
     }
 
 
