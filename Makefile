@@ -40,7 +40,7 @@ states: corner all
 	@for corner in $(RUN_CORNERS); do \
 	  echo "== $$corner: 16 states at 94 GHz, errors over 90 to 100 GHz"; \
 	  $(PYTHON) -m cupel.states $(RUNS)/states/spec/states/$$corner || exit 1; \
-	  $(PYTHON) -m cupel.noise $(RUNS)/states/spec/noise/$$corner || exit 1; \
+	  $(PYTHON) -m cupel.noise --corner $$corner $(RUNS)/states/spec/noise/$$corner || exit 1; \
 	done
 
 drive: corner all

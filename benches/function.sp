@@ -56,6 +56,7 @@ tran 1p 34.5n 0 1p
 * idle power over state 0's period, both supplies
 let supply = -(i(vcc)*v(vcc) + i(vddd)*v(vddd))*1000
 meas tran power_mw avg supply from=2.5n to=4.5n
+echo "power_mw = $&power_mw"
 let out = v(outp) - v(outn)
 wrdata function.dat out
 .endc

@@ -1,9 +1,13 @@
 level shifter delay into the sign-switch gates, and the static shifter into the detector selects
 
+.include $ROOT/benches/route.inc
 .param vccval={vdd}
-vcc vcc 0 {vccval}
-vccs vccs 0 {vccval}
-vddd vddd 0 {vddd}
+vcc vcc_source 0 {vccval}
+xroute_vcc vcc_source vcc supply_route
+vccs vccs_source 0 {vccval}
+xroute_vccs vccs_source vccs supply_route
+vddd vddd_source 0 {vddd}
+xroute_vddd vddd_source vddd supply_route
 
 * 50 ps edges into the kit buffer that drives the shifter
 vstim a 0 pwl(0 0 0.5n 0 0.55n {vddd} 2.5n {vddd} 2.55n 0)
@@ -30,6 +34,8 @@ set num_threads=1
 set worst = 0
 set worst_static = 0
 set worst_ua = 0
+set worst_backfeed = -1e9
+echo "# thermal: no HBT in this bench"
 foreach supply 0 2.375 2.625
   if $supply > 0
     alterparam vccval = $supply
@@ -61,6 +67,13 @@ foreach supply 0 2.375 2.625
   let worst_now = max($worst, longest)
   set worst = "$&worst_now"
 
+  * current into the vddd source with in low, where a shifter could feed vcc back
+  meas tran ivddd_low find i(vddd) at=4.4n
+  let backfeed_ua = ivddd_low * 1e6
+  echo "vddd current with in low at vcc $&vccnow V: $&backfeed_ua uA into the source"
+  let worst_backfeed_now = max($worst_backfeed, backfeed_ua)
+  set worst_backfeed = "$&worst_backfeed_now"
+
   * The decode gate inverts, so ins falls at 5 ns and rises at 40 ns.
   tran 20p 80n
   let svcc = v(vccs)[0]
@@ -90,5 +103,6 @@ end
 echo "ls_delay_ns = $worst"
 echo "ls_static_delay_ns = $worst_static"
 echo "ls_static_ua = $worst_ua"
+echo "ls_vddd_backfeed_ua = $worst_backfeed"
 .endc
 .end

@@ -52,6 +52,11 @@ rref nref 0 1k
 
 .control
 set num_threads=1
+
+* self-heating by each HBT's dtemp
+listing expand > thermal_listing.txt
+shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng
+source thermal.ng
 op
 let isupply_ma = -i(vsupply)*1e3
 let vce_q1 = v(xlna.xstage1.m1) - v(xlna.xstage1.e1)
@@ -121,5 +126,7 @@ noise v(nref) iref lin 1 1e6 1e6
 let ratio = ({$resplot}.r_ideal/{$resplot}.r_rppd)*{$rppdplot}.rppd_density/onoise_spectrum^2
 let rppd_noise_ratio = ratio
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
+echo "thermal_passes_max = $&thermal_passes_max"
+echo "thermal_rise_max_k = $&thermal_rise_max"
 .endc
 .end

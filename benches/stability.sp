@@ -49,6 +49,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+
+* self-heating by each HBT's dtemp
+listing expand > thermal_listing.txt
+shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng
+source thermal.ng
 save rfin s1 s2 c1a c1b vprobe#branch
 set sweeps = 0
 
@@ -123,5 +128,7 @@ while field lt $#points
   let field = field + 3
 end
 echo "ac_sweeps = $sweeps"
+echo "thermal_passes_max = $&thermal_passes_max"
+echo "thermal_rise_max_k = $&thermal_rise_max"
 .endc
 .end

@@ -2,7 +2,6 @@
 .subckt levelshift in out outb vddd vcc gnd
 
 * input inverter
-* Its NMOS is also the outb pull-down under xc1, so xni sinks the latch current.
 xpi inb in vddd vddd sg13_lv_pmos w=24u l=0.13u ng=3
 xni inb in gnd gnd sg13_lv_nmos w=40u l=0.13u ng=5
 
@@ -17,13 +16,15 @@ xrd vcas gnd gnd rhigh w=0.5u l=50u $ 148 kohm, 6 to 13 uA
 xcas vcas gnd cap_cmim w=30u l=30u $ 1.35 pF
 
 * pull-downs
-* xc1's source is inb, at vddd while in is low. With vcc at 2.625 V, vddd at
-* 1.08 V and fast devices at 85 C it leaks about 110 uA back into vddd. That
-* combination is in no corner, and it is under 2 uA in every one.
+* Each cascode stands on its own pull-down. When xc1 stood on inb, which sits at
+* vddd while in is low, it passed about 110 uA from vcc back into vddd at fast
+* process, 85 C, vcc 2.625 V and vddd 1.08 V.
+xn1 outk in gnd gnd sg13_lv_nmos w=64u l=0.13u ng=8
 xn2 outl inb gnd gnd sg13_lv_nmos w=64u l=0.13u ng=8
-xc1 pgb vcas inb gnd sg13_hv_nmos w=90u l=0.45u ng=9
+xc1 pgb vcas outk gnd sg13_hv_nmos w=90u l=0.45u ng=9
 xc2 pga vcas outl gnd sg13_hv_nmos w=90u l=0.45u ng=9
-* holds outl when xn2 and xc2 are both off, at 1.23 V at most
+* hold outk and outl when a pull-down and its cascode are both off, at 1.23 V at most
+xbk outk gnd gnd rhigh w=0.5u l=50u $ 148 kohm
 xbl outl gnd gnd rhigh w=0.5u l=50u $ 148 kohm
 
 * latch

@@ -3,13 +3,16 @@
 import argparse
 import math
 import os
+import pathlib
 import re
 import sys
+import tomllib
 
 from cupel.data import DataError, print_figure, run_folder
 from cupel.states import STATES
 
 T0_KELVIN = 290.0
+LIMITS = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "cupel.limits.toml"
 SOURCE = "onoise_rsource"
 TOTAL = "onoise_spectrum"
 LINE = re.compile(r"^\s*(.+?)\s*=\s*(\S+)\s*$")
@@ -86,18 +89,31 @@ def shares(values, blocks):
     return {block: 100 * power / total for block, power in added.items()}
 
 
+def corner_temperature(name, limits=LIMITS):
+    """The temperature in C of a named corner of the limits file."""
+    try:
+        corners = tomllib.loads(pathlib.Path(limits).read_text())["corner"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise DataError(f"{limits}: no corners ({error})") from None
+    found = [corner for corner in corners if corner.get("name") == name]
+    if len(found) != 1 or "temp" not in found[0]:
+        raise DataError(f"{limits}: no corner {name!r} with a temperature")
+    return found[0]["temp"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--states", type=int, default=STATES)
     parser.add_argument("--blocks", default="xlna,xbalun,xiqgen,xvm,xdet,xcoil",
                         help="instance names whose devices are grouped")
+    parser.add_argument("--corner", help="a corner of the limits file, whose temperature the run took")
     parser.add_argument("folder", nargs="?")
     args = parser.parse_args(argv)
     try:
         folder = run_folder(args.folder)
-        temp = os.environ.get("SIGNOFF_TEMP")
+        temp = corner_temperature(args.corner) if args.corner else os.environ.get("SIGNOFF_TEMP")
         if temp is None:
-            raise DataError("SIGNOFF_TEMP is not set, so the source cannot be referred to 290 K")
+            raise DataError("SIGNOFF_TEMP is not set and no --corner given, so the source cannot be referred to 290 K")
         temp_kelvin = float(temp) + 273.15
         blocks = [b for b in args.blocks.split(",") if b]
         figures, block_shares = [], {}

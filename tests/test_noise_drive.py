@@ -105,3 +105,20 @@ def test_block_is_the_outermost_instance_in_either_order():
     assert noise.block_of(name, ["xvm", "xlna"]) == "xvm"
     assert noise.block_of("q.xcupel.xlna.xq1.qnpn13g2", ["xvm", "xlna"]) == "xlna"
     assert noise.block_of("rsomething", ["xvm"]) == "other"
+
+
+def test_corner_temperature_from_the_limits_file():
+    assert noise.corner_temperature("slow_hot") == 85
+    assert noise.corner_temperature("slow_cold") == -40
+    assert noise.corner_temperature("typical") == 27
+
+
+def test_corner_temperature_refuses_an_unknown_corner_or_file(tmp_path):
+    with pytest.raises(DataError):
+        noise.corner_temperature("nokit_hot")
+    with pytest.raises(DataError):
+        noise.corner_temperature("typical", tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]]\nname = \"typical\"\n")
+    with pytest.raises(DataError):
+        noise.corner_temperature("typical", garbled)
