@@ -12,7 +12,7 @@ comma := ,
 RUN_CORNERS = $(or $(if $(filter slow,$(CORNER)),slow_hot slow_cold),$(if $(filter fast,$(CORNER)),fast_cold),$(CORNER))
 CORNER_LIST = $(subst $(eval) ,$(comma),$(strip $(RUN_CORNERS)))
 
-.PHONY: all rtl codetable tables states drive testmode testmode-warming function crossed core-gds core-netlist model model-drive model-testmode flow datasheet test logic check corner
+.PHONY: all rtl codetable tables states drive testmode testmode-warming selft selft-cells function codemap crossed core-gds core-netlist model model-drive model-testmode flow datasheet test logic check corner
 
 all: rtl core-netlist
 
@@ -62,9 +62,30 @@ testmode: corner all
 function: corner all
 	$(SIM) function --corner $(CORNER)
 
-# test mode started cold with the reference cells' self-heating on, nominal
-testmode-warming: corner all
-	TESTMODE_WARM_UP_NS=20 $(SIM) testmode --corner $(CORNER_LIST) --samples 0 --out $(RUNS)/testmode_warming
+# the transient benches with the kit's own self-heating on every HBT, nominal
+selft: corner all selft-cells
+	signoff sim tables/selft.toml function testmode drive --corner $(CORNER_LIST) --samples 0 --out $(RUNS)/selft
+
+# test mode started cold with the kit's own self-heating on every HBT, nominal
+testmode-warming: corner all selft-cells
+	TESTMODE_WARM_UP_NS=20 signoff sim tables/selft.toml testmode --corner $(CORNER_LIST) --samples 0 --out $(RUNS)/testmode_warming
+
+# copies of the cells and the extracted core with selft=1 on every HBT; ngspice
+# shares selft between instances, so it is all or none
+SELFT_CELLS := $(patsubst cells/%,build/selft/cells/%,$(wildcard cells/*.sp))
+selft-cells: $(SELFT_CELLS) build/selft/vmcore_sim.spice
+
+build/selft/cells/%.sp: cells/%.sp
+	mkdir -p $(@D)
+	sed -E 's/\bselft=0\b/selft=1/g' $< > $@
+
+build/selft/vmcore_sim.spice: build/extracted/vmcore_sim.spice
+	mkdir -p $(@D)
+	sed -E 's/\bselft=0\b/selft=1/g' $< > $@
+
+# the whole circuit at all 224 signed code pairs, and the code table chosen from them (not run in CI)
+codemap: corner all
+	signoff sim tables/codemap.toml codemap --corner $(CORNER_LIST) --samples 0 --out $(RUNS)/codemap
 
 # each block's shortest bench at the crossings the locked corners leave out
 crossed: all

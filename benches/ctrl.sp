@@ -1,7 +1,10 @@
 cupel_ctrl co-simulation, test-mode sequence with quadrants high
 .include ctrl_cosim.inc
+.include $ROOT/benches/codetable.inc
 
-vddd vddd 0 {vddd}
+.include $ROOT/benches/route.inc
+vddd vddd_source 0 {vddd}
+xroute_vddd vddd_source vddd supply_route
 
 * stimulus: 500 MHz clock, reset released between edges, test_en high through reset
 vclk clk 0 pulse(0 {vddd} 1n 40p 40p 960p 2n)
@@ -42,16 +45,16 @@ linearize
 
 * middle of each period: in reset, then after each clock edge from the first one after reset
 compose sample_times values 2.5n 6.02n 8.02n 10.02n 12.02n 14.02n 16.02n 18.02n 20.02n 22.02n 24.02n
-* expected bits at those times: reset, two settling periods, reference alone, states 1 5 9 13,
-* last zero-code reading, done
-compose want_i_neg    values 0 0 0 0 0 1 1 0 0 0 0
-compose want_i_mag2   values 0 0 0 0 1 0 1 0 0 0 0
-compose want_i_mag1   values 0 0 0 0 1 1 1 1 0 0 0
-compose want_i_mag0   values 0 0 0 0 1 1 1 1 0 0 0
-compose want_q_neg    values 0 0 0 0 0 0 1 1 0 0 0
-compose want_q_mag2   values 0 0 0 0 0 1 0 1 0 0 0
-compose want_q_mag1   values 0 0 0 0 1 1 1 1 0 0 0
-compose want_q_mag0   values 0 0 0 0 1 1 1 1 0 0 0
+* expected bits at those times: reset, two settling periods, reference alone, states 1 5 9 13
+* from the code table (its lists count from 1), last zero-code reading, done
+compose want_i_neg    values 0 0 0 0 $table_i_neg[2] $table_i_neg[6] $table_i_neg[10] $table_i_neg[14] 0 0 0
+compose want_i_mag2   values 0 0 0 0 $table_i_mag2[2] $table_i_mag2[6] $table_i_mag2[10] $table_i_mag2[14] 0 0 0
+compose want_i_mag1   values 0 0 0 0 $table_i_mag1[2] $table_i_mag1[6] $table_i_mag1[10] $table_i_mag1[14] 0 0 0
+compose want_i_mag0   values 0 0 0 0 $table_i_mag0[2] $table_i_mag0[6] $table_i_mag0[10] $table_i_mag0[14] 0 0 0
+compose want_q_neg    values 0 0 0 0 $table_q_neg[2] $table_q_neg[6] $table_q_neg[10] $table_q_neg[14] 0 0 0
+compose want_q_mag2   values 0 0 0 0 $table_q_mag2[2] $table_q_mag2[6] $table_q_mag2[10] $table_q_mag2[14] 0 0 0
+compose want_q_mag1   values 0 0 0 0 $table_q_mag1[2] $table_q_mag1[6] $table_q_mag1[10] $table_q_mag1[14] 0 0 0
+compose want_q_mag0   values 0 0 0 0 $table_q_mag0[2] $table_q_mag0[6] $table_q_mag0[10] $table_q_mag0[14] 0 0 0
 compose want_det_en   values 1 1 1 1 1 1 1 1 1 1 1
 compose want_done     values 0 0 0 0 0 0 0 0 0 1 1
 compose want_reading4 values 1 1 1 0 0 0 0 0 0 1 1

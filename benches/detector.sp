@@ -5,8 +5,11 @@ detector block bench: squarer, reference cells on the modulator, loading, Vce an
 * each switch on one AC drive
 .param den_on=1 ref_sel=0 state=-1 tap_ac=0 out_ac=0 cm_ac=0 z_ac=0 half=1m cm_amp=0
 
-vcc vcc 0 {vdd}
-vddd vddd 0 {vddd}
+.include $ROOT/benches/route.inc
+vcc vcc_source 0 {vdd}
+xroute_vcc vcc_source vcc supply_route
+vddd vddd_source 0 {vddd}
+xroute_vddd vddd_source vddd supply_route
 biref vcc iref i = 100u*(temper + 273.15)/300.15
 vprobe_vcc vcc vcc_det 0
 

@@ -1,6 +1,8 @@
 quad gain against DAC code behind the I/Q network, 94 GHz
 
-vcc vcc 0 {vdd}
+.include $ROOT/benches/route.inc
+vcc vcc_source 0 {vdd}
+xroute_vcc vcc_source vcc supply_route
 iref vcc iref 100u
 .nodeset v(iref)=0.9
 vlna lna 0 1.2

@@ -5,7 +5,9 @@ model block: detector squarer alone, square-law gain, filter and offset
 * 1 ns, then the lower level until 2 ns, then twice that amplitude until 3 ns. The taps
 * sit quiet on a base bias and det_en is low, so only the squarer and its filter act.
 .param level=3m
-vcc vcc 0 {vdd}
+.include $ROOT/benches/route.inc
+vcc vcc_source 0 {vdd}
+xroute_vcc vcc_source vcc supply_route
 vtap tap 0 {vdd-0.4}
 iib ib 0 100u
 vsq_p1 src_p sq_p2 dc {vdd} sin({vdd} {level} 94e9 1n)
@@ -16,7 +18,8 @@ rsq_p src_p outp 50
 rsq_n src_n outn 50
 iz 0 detn dc 0 ac 1
 xdet outp outn tap tap tap tap detp detn vddd 0 vcc 0 vcc ib vcc 0 detector
-vddd vddd 0 {vddd}
+vddd vddd_source 0 {vddd}
+xroute_vddd vddd_source vddd supply_route
 
 .control
 set num_threads=1

@@ -2,7 +2,9 @@ Vector-modulator core alone: S21 of the 16 states from 90 to 100 GHz with ideal 
 .include $ROOT/benches/codetable.inc
 .include $ROOT/cells/coil.sp
 
-vcc vcc 0 {vdd}
+.include $ROOT/benches/route.inc
+vcc vcc_source 0 {vdd}
+xroute_vcc vcc_source vcc supply_route
 biref vcc iref i = 100u*(temper + 273.15)/300.15
 .nodeset v(iref)=0.9
 vlna lna 0 1.2

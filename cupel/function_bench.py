@@ -3,7 +3,7 @@
 import resource
 import sys
 
-from cupel import function, testmode
+from cupel import function, testmode, thermal
 from cupel.data import DataError, print_figure
 from cupel.model import block_deck, echoed
 
@@ -28,8 +28,11 @@ def main():
     except DataError as error:
         sys.exit(f"function: {error}")
 
-    print("# thermal: static electrothermal point of the operating point, found with the logic held")
-    print_figure("thermal_rise_max_k", max(rises))
+    if thermal.kit_heated(found):
+        print("# thermal: the kit's self-heating, selft=1 on every HBT")
+    else:
+        print("# thermal: static electrothermal point of the operating point, found with the logic held")
+        print_figure("thermal_rise_max_k", max(rises))
     print_figure("power_mw", power)
     print_figure("op_klu_runs", retries, unit_digits=0)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

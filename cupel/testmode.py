@@ -27,10 +27,9 @@ STOP_NS = 16.6
 # a reading's window opens 1.6 ns after its code change
 READING_DELAY = 1.6e-9
 
-# `make testmode-selft` sets this: the kit's own self-heating (selft=1) on every
-# HBT, a cold start, and the sequence begun this many ns after test_en rises.
+# `make testmode-warming` sets this, with the kit's own self-heating on every HBT:
+# a cold start, and the sequence begun this many ns after test_en rises.
 WARM_UP = "TESTMODE_WARM_UP_NS"
-HBT_SELFT = re.compile(r"^(x\S+ .*\bnpn13G2\b.*\bselft=)0\b", re.M | re.I)
 
 # The configuration's operating-point options (node shunt, gmin steps) reach these
 # decks through the corner header. ngspice's transient operating point is switched off
@@ -185,16 +184,6 @@ def thermal_point(folder, name, deck):
     return script, found, rises
 
 
-def heated(netlist, folder):
-    """A copy of the cells netlist with selft=1 on every HBT, which ngspice would share among them anyway."""
-    text, count = HBT_SELFT.subn(r"\g<1>1", pathlib.Path(netlist).read_text())
-    if count == 0 or HBT_SELFT.search(text):
-        raise DataError(f"{netlist}: {count} HBTs turned to selft=1, and some left at selft=0")
-    path = folder / "cells_heated.spice"
-    path.write_text(text)
-    return str(path)
-
-
 def signoff_paths():
     """Run folder, corner header, cells netlist and the kit's standard cells of a command bench."""
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -214,18 +203,14 @@ def main():
 
     retries = 0
     try:
-        if warm_up:
-            netlist = heated(netlist, folder)
-        rise, settle_tail = 0.0, 0.0
+        rise, settle_tail, kit = 0.0, 0.0, False
         for setting, value in SETTINGS.items():
             params = f".param ref_setting={value} ac_run=0 state=0 warm_up={warm_up:g}"
             name = f"testmode_{setting}"
             control = TRANSIENT.format(stop=f"{STOP_NS + warm_up:g}", output=f"{name}.dat", point="{point}")
             deck = compose(body, header, netlist, stdcells, params, control)
-            if warm_up:
-                retries += simulate(folder, name, deck.replace("source {point}\n", ""))
-                continue
             point, found, rises = thermal_point(folder, name, deck)
+            kit = thermal.kit_heated(found)
             rise = max(rise, *rises)
             settle_tail = max(settle_tail, thermal.tail(found, rises, READING_DELAY))
             retries += simulate(folder, name, deck.replace("{point}", point))
@@ -239,8 +224,9 @@ def main():
         sys.exit(f"testmode: {error}")
 
     if warm_up:
-        print("# thermal: the kit's self-heating, selft=1 on every HBT, from a cold start")
         print_figure("warm_up_ns", warm_up, unit_digits=1)
+    if kit:
+        print("# thermal: the kit's self-heating, selft=1 on every HBT")
     else:
         print("# thermal: static electrothermal point of each transient's operating point, found with the logic held")
         print_figure("thermal_rise_max_k", rise)

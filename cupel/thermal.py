@@ -40,6 +40,7 @@ class Device:
         self.multiplier = multiplier
         self.rth = None
         self.tau = None
+        self.kit_rth = None
 
 
 def parameter(text, name, default=None):
@@ -54,7 +55,7 @@ def parameter(text, name, default=None):
 def devices(listing):
     """The bipolar devices of an expanded ngspice listing, with each one's thermal resistance in K/W."""
     found = []
-    cth = {}
+    cth, kit_rth = {}, {}
     for raw in listing.splitlines():
         match = LINE.match(raw)
         if not match:
@@ -65,6 +66,7 @@ def devices(listing):
             continue
         if fields[0].lower() == ".model" and len(fields) > 2 and HBT_MODEL.search(fields[1]):
             cth[fields[1].lower()] = parameter(text, "cth")
+            kit_rth[fields[1].lower()] = parameter(text, "rth")
         elif fields[0][0] in "qQ":
             models = [field for field in fields[1:] if "=" not in field and ":" in field]
             if len(models) != 1:
@@ -73,17 +75,41 @@ def devices(listing):
                                 parameter(text, "area", 1.0), parameter(text, "m", 1.0)))
     if not found:
         raise DataError("no bipolar devices in the listing")
+    heated = {name for name, value in kit_rth.items() if value > 0}
+    if heated and len(heated) != len(kit_rth):
+        raise DataError(f"{len(heated)} of {len(kit_rth)} HBT cards have selft=1, which ngspice would share among all")
     for device in found:
         if device.model not in cth:
             raise DataError(f"{device.name}: model {device.model} is not an npn13G2 card in the listing")
         if cth[device.model] <= 0 or device.area <= 0 or device.multiplier <= 0:
             raise DataError(f"{device.name}: cth, area and m must be positive")
+        device.kit_rth = kit_rth[device.model]
         ratio = cth[device.model] / CTH_NX4
         # each of m copies carries 1/m of the device's power
         device.rth = RTH_NX4 * ratio ** (-RTH_EXPONENT / CTH_EXPONENT) / device.area / device.multiplier
         # VBIC scales cth by the area as it scales rth down, so tau is the card's
         device.tau = RTH_NX4 * ratio ** (-RTH_EXPONENT / CTH_EXPONENT) * cth[device.model]
     return found
+
+
+def kit_heated(found):
+    """True where every card has the kit's own self-heating (selft=1), which needs no dtemp."""
+    return all(device.kit_rth > 0 for device in found)
+
+
+def kit_script(found, analysis=False):
+    """ngspice commands for a netlist that heats itself: the analysis alone, and zero dtemps reported."""
+    lines = [
+        "*ng_script",
+        "* the kit's own self-heating (selft=1) on every HBT, written by cupel.thermal",
+        "setplot const",
+        f"let thermal_dt = vector({len(found)})*0",
+        "let thermal_passes_max = 0",
+        "let thermal_rise_max = 0",
+        "echo \"# thermal: the kit's self-heating, selft=1 on every HBT\"",
+    ]
+    lines += ["$thermal_analysis"] if analysis else ["op"]
+    return "\n".join(lines) + "\n"
 
 
 def script(found, analysis=False, tolerance=TOLERANCE_K, passes=PASSES):
@@ -183,6 +209,10 @@ def main(argv=None):
         found = devices(pathlib.Path(args.listing).read_text())
     except (OSError, DataError) as error:
         sys.exit(f"thermal: {error}")
+    if kit_heated(found):
+        pathlib.Path(args.script).write_text(kit_script(found, args.analysis))
+        print(f"# thermal: {len(found)} HBTs with the kit's self-heating")
+        return
     pathlib.Path(args.script).write_text(script(found, args.analysis))
     hottest = max(found, key=lambda device: device.rth)
     print(f"# thermal: {len(found)} HBTs, rth {min(d.rth for d in found):.4g} to {hottest.rth:.4g} K/W")

@@ -95,20 +95,3 @@ def test_aborted_analysis_with_zero_exit_fails(tmp_path):
     fake = FakeRun([(0, "ac simulation(s) aborted\n")])
     with pytest.raises(DataError):
         testmode.simulate(tmp_path, "run", DECK, runner=fake)
-
-
-def test_heated_copy_turns_on_every_hbt(tmp_path):
-    source = testmode.ROOT / "cells" / "detector.sp"
-    hbts = [line for line in source.read_text().splitlines() if " npn13G2 " in line]
-    text = pathlib.Path(testmode.heated(source, tmp_path)).read_text()
-    heated = [line for line in text.splitlines() if " npn13G2 " in line]
-    assert len(hbts) > 12 and len(heated) == len(hbts)
-    assert all(line.endswith("selft=1") or "selft=1 " in line for line in heated)
-    assert "xqs_p sqm sqp gnd gnd npn13G2 Nx=1 selft=1" in text
-
-
-def test_heated_copy_refuses_a_netlist_without_hbts(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("xm1 d g s b sg13_hv_nmos w=1u l=0.5u\n")
-    with pytest.raises(DataError):
-        testmode.heated(netlist, tmp_path)

@@ -77,3 +77,18 @@ def test_empty_listing_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit):
         thermal.main([str(tmp_path / "absent.txt"), str(tmp_path / "thermal.ng")])
+
+
+def test_kit_self_heating_is_taken_as_it_is():
+    heated = listing().replace("rth=    0.000000000000000e+00", "rth=    1.135000000000000e+04")
+    found = thermal.devices(heated)
+    assert thermal.kit_heated(found)
+    assert not thermal.kit_heated(thermal.devices(listing()))
+    text = thermal.kit_script(found, analysis=True)
+    assert "alter" not in text and "$thermal_analysis" in text
+
+
+def test_mixed_self_heating_fails():
+    mixed = listing().replace("rth=    0.000000000000000e+00", "rth=    1.135000000000000e+04", 1)
+    with pytest.raises(DataError, match="selft=1"):
+        thermal.devices(mixed)
