@@ -32,7 +32,7 @@ set num_threads=1
 * no transient operating point, as in the states bench
 optran 1 1 1 0 0 0
 
-* self-heating by each HBT's dtemp, from the point of the pair before
+* self-heating by each HBT's dtemp, predicted from the codes and the point before
 listing expand > thermal_listing.txt
 shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng --analysis
 set thermal_analysis = ( ac lin 11 90e9 100e9 )
@@ -46,6 +46,8 @@ while icode le 7
     reset
     optran 1 1 1 0 0 0
     destroy all
+    shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal_predict.ng --codes $&icode $&qcode
+    source thermal_predict.ng
     source thermal.ng
     let s21 = 2*sqrt(0.5)*(v(outp) - v(outn))
     set name = "map_{$&icode}_{$&qcode}.dat"

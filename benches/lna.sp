@@ -48,6 +48,10 @@ xrchk nchk 0 0 rppd w=1u l=4u
 iref 0 nref dc 0 ac 1
 rref nref 0 1k
 
+* circuit temperature, read back for the hot-amplifier bound
+btemp tsense 0 v = temper
+rtemp tsense 0 1k
+
 .option sparse
 
 .control
@@ -58,6 +62,8 @@ listing expand > thermal_listing.txt
 shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng
 source thermal.ng
 op
+let t_now = v(tsense)
+set opplot = $curplot
 let isupply_ma = -i(vsupply)*1e3
 let vce_q1 = v(xlna.xstage1.m1) - v(xlna.xstage1.e1)
 let vce_q2 = v(xlna.c1) - v(xlna.xstage1.m1)
@@ -113,6 +119,28 @@ noise v(s1,s2) vs lin 1 94e9 94e9
 let source_noise = 4*1.380649e-23*290*50*{$hplot}.h^2
 let nf_db = 10*log10(1 + onoise_spectrum^2/source_noise)
 echo "nf_db = $&nf_db"
+set nfplot = $curplot
+
+* The kit ties the transit time to the circuit temperature, not to dtemp, so a hot
+* amplifier keeps the tf of ambient. For a bound, the bench is raised by the hottest
+* rise and every dtemp gives that rise back, and the gain and noise figure repeated.
+setplot const
+let t_hot = {$opplot}.t_now + thermal_rise
+let thermal_dt = thermal_dt - thermal_rise
+option temp = $&t_hot
+source thermal_apply.ng
+ac lin 1 94e9 94e9
+let h_hot = mag(v(s1,s2))
+let gain_hot = db(2*v(s1,s2))
+set hotplot = $curplot
+noise v(s1,s2) vs lin 1 94e9 94e9
+let source_noise = 4*1.380649e-23*290*50*{$hotplot}.h_hot^2
+let nf_hot_db = 10*log10(1 + onoise_spectrum^2/source_noise)
+let gain_hot_loss_db = {$gainplot}.gain_50_db - {$hotplot}.gain_hot
+let nf_hot_rise_db = nf_hot_db - {$nfplot}.nf_db
+echo "lna_hot_k = $&thermal_rise"
+echo "gain_hot_loss_db = $&gain_hot_loss_db"
+echo "nf_hot_rise_db = $&nf_hot_rise_db"
 
 * rppd noise against the ideal resistor, both at the circuit temperature
 ac lin 1 1e6 1e6

@@ -36,7 +36,7 @@ set num_threads=1
 * A reset brings the fallback back, so it is switched off again after each one.
 optran 1 1 1 0 0 0
 
-* self-heating by each HBT's dtemp, from the point of the state before
+* self-heating by each HBT's dtemp, predicted from the codes and the point before
 listing expand > thermal_listing.txt
 shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng --analysis
 set thermal_analysis = ( noise v(outp, outn) vsource lin 1 94e9 94e9 1 )
@@ -48,6 +48,8 @@ while k < 16
   optran 1 1 1 0 0 0
   * no plot of an earlier state is left for a failed analysis to write out
   destroy all
+  shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal_predict.ng --state $&k
+  source thermal_predict.ng
   source thermal.ng
   set name = "noise_{$&k}.txt"
   print all > $name

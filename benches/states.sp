@@ -34,7 +34,7 @@ set num_threads=1
 * A reset brings the fallback back, so it is switched off again after each one.
 optran 1 1 1 0 0 0
 
-* self-heating by each HBT's dtemp, from the point of the state before
+* self-heating by each HBT's dtemp, predicted from the codes and the point before
 listing expand > thermal_listing.txt
 shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng --analysis
 set thermal_analysis = ( ac lin 11 90e9 100e9 )
@@ -46,6 +46,8 @@ while k < 16
   optran 1 1 1 0 0 0
   * no plot of an earlier state is left for a failed analysis to write out
   destroy all
+  shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal_predict.ng --state $&k
+  source thermal_predict.ng
   source thermal.ng
 
   * transducer gain from 50 ohm into 100 ohm, and the input reflection

@@ -52,7 +52,7 @@ rload outp outn 100
 .control
 set num_threads=1
 
-* self-heating by each HBT's dtemp, from the point of the state before
+* self-heating by each HBT's dtemp, predicted from the codes and the point before
 listing expand > thermal_listing.txt
 shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng --analysis
 set thermal_analysis = ( ac lin 11 90e9 100e9 )
@@ -61,6 +61,8 @@ let k = 0
 while k < 16
   alterparam state = $&k
   reset
+  shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal_predict.ng --state $&k
+  source thermal_predict.ng
   source thermal.ng
 
   * Transducer gain from one axis's 150 ohm differential source into 100 ohm,

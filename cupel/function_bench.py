@@ -10,6 +10,8 @@ from cupel.model import block_deck, echoed
 BODY = testmode.ROOT / "benches" / "function.sp"
 TRANSIENT = "tran 1p 34.5n 0 1p"
 START = "2.5e-9"
+# each state's 0.5 ns window opens 1.5 ns after its code change
+WINDOW_DELAY = 1.5e-9
 
 
 def main():
@@ -33,6 +35,7 @@ def main():
     else:
         print("# thermal: static electrothermal point of the operating point, found with the logic held")
         print_figure("thermal_rise_max_k", max(rises))
+        print_figure("quad_thermal_tail_k", thermal.tail(found, rises, WINDOW_DELAY))
     print_figure("power_mw", power)
     print_figure("op_klu_runs", retries, unit_digits=0)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

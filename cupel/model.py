@@ -339,15 +339,23 @@ def table_lines(model_gains, transistor_gains):
     return lines
 
 
+BLOCKS = ("model_frontend", "model_quads", "model_compression", "model_detector")
+
+
 def run_blocks(folder, header, netlist, stdcells):
     """The block runs and the transistors at 94 GHz; the number of KLU retries."""
     retries = 0
-    for name in ("model_frontend", "model_quads", "model_compression", "model_detector"):
+    for name in BLOCKS:
         body = (BENCHES / f"{name}.sp").read_text()
         retries += testmode.simulate(folder, name, block_deck(body, header, netlist, stdcells))
     body = (BENCHES / "states.sp").read_text()
     retries += testmode.simulate(folder, "model_transistors", transistor_deck(body, header, netlist, stdcells))
     return retries
+
+
+def hottest_rise(folder):
+    """The largest HBT rise that the block and transistor runs' electrothermal points printed."""
+    return max(echoed(folder / f"{name}.log", "thermal_rise_max_k") for name in (*BLOCKS, "model_transistors"))
 
 
 def run_model(folder, header, table):
@@ -399,9 +407,12 @@ def main():
         retries = run_blocks(folder, header, netlist, stdcells)
         errors, model_retries = run_model(folder, header, table)
         figures, lines = results(folder)
+        rise = hottest_rise(folder)
     except DataError as error:
         sys.exit(f"model: {error}")
 
+    print("# thermal: static electrothermal point in every transistor run")
+    print_figure("thermal_rise_max_k", rise)
     for name, value in {**figures, **errors}.items():
         print_figure(name, value)
     for line in lines:

@@ -13,7 +13,8 @@ import pathlib
 import re
 import sys
 
-from cupel.data import DataError
+from cupel import codetable
+from cupel.data import DataError, read_columns
 
 TOLERANCE_K = 0.2
 PASSES = 10
@@ -33,8 +34,9 @@ NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)"
 
 
 class Device:
-    def __init__(self, name, model, area, multiplier):
+    def __init__(self, name, model, area, multiplier, emitter=None):
         self.name = name
+        self.emitter = emitter
         self.model = model
         self.area = area
         self.multiplier = multiplier
@@ -72,7 +74,8 @@ def devices(listing):
             if len(models) != 1:
                 raise DataError(f"no model on bipolar line: {text[:80]}")
             found.append(Device(fields[0].lower(), models[0].lower(),
-                                parameter(text, "area", 1.0), parameter(text, "m", 1.0)))
+                                parameter(text, "area", 1.0), parameter(text, "m", 1.0),
+                                fields[3].lower() if len(fields) > 3 else None))
     if not found:
         raise DataError("no bipolar devices in the listing")
     heated = {name for name, value in kit_rth.items() if value > 0}
@@ -125,12 +128,23 @@ def script(found, analysis=False, tolerance=TOLERANCE_K, passes=PASSES):
     for index, device in enumerate(found):
         apply.append(f"let thermal_one = thermal_dt[{index}]")
         apply.append(f"alter @{device.name}[dtemp] = $&thermal_one")
-    read = [f"let thermal_p[{index}] = @{device.name}[p]" for index, device in enumerate(found)]
+    read = []
+    for index, device in enumerate(found):
+        read.append(f"let thermal_p[{index}] = @{device.name}[p]")
+        read.append(f"let thermal_ic[{index}] = @{device.name}[ic]")
     rth = " ".join(f"{device.rth:.6g}" for device in found)
     if analysis:
-        solve = ["if thermal_pass eq 0", "  op", "else", "  $thermal_analysis", "  set thermal_plot = $curplot", "end"]
-        finish = ["if thermal_pass eq 1", *("  " + line for line in apply), "  $thermal_analysis",
-                  "  set thermal_plot = $curplot", "end", "setplot $thermal_plot"]
+        # the first pass is an operating point unless a prediction set the dtemps
+        solve = ["if thermal_pass eq 0 and thermal_predicted eq 0", "  op", "  setplot const", "  let thermal_ran = 0",
+                 "else", "  $thermal_analysis", "  set thermal_plot = $curplot", "  setplot const",
+                 "  let thermal_ran = 1", "end"]
+        finish = ["if thermal_ran eq 0", *("  " + line for line in apply), "  $thermal_analysis",
+                  "  set thermal_plot = $curplot", "end",
+                  "let thermal_predicted = 0",
+                  "setplot new",
+                  *(f"let last_{name} = const.thermal_{name}" for name in ("dt", "p", "ic")),
+                  *(f"wrdata thermal_last_{name}.txt last_{name}" for name in ("dt", "p", "ic")),
+                  "setplot $thermal_plot"]
     else:
         solve = ["op", "set thermal_plot = $curplot"]
         finish = [*apply, "setplot $thermal_plot"]
@@ -143,6 +157,8 @@ def script(found, analysis=False, tolerance=TOLERANCE_K, passes=PASSES):
         "  set thermal_started",
         f"  let thermal_dt = vector({count})*0",
         f"  let thermal_p = vector({count})*0",
+        f"  let thermal_ic = vector({count})*0",
+        "  let thermal_predicted = 0",
         f"  compose thermal_rth values {rth}",
         "  let thermal_passes_max = 0",
         "  let thermal_rise_max = 0",
@@ -177,6 +193,15 @@ def script(found, analysis=False, tolerance=TOLERANCE_K, passes=PASSES):
     return "\n".join(lines)
 
 
+def apply_script(found):
+    """ngspice commands that set every HBT's dtemp from the vector thermal_dt as it stands."""
+    lines = ["*ng_script", "* every HBT's dtemp from thermal_dt, written by cupel.thermal"]
+    for index, device in enumerate(found):
+        lines.append(f"let thermal_one = const.thermal_dt[{index}]")
+        lines.append(f"alter @{device.name}[dtemp] = $&thermal_one")
+    return "\n".join(lines) + "\n"
+
+
 def point(found, rises):
     """ngspice commands that set each device's dtemp to a point found before, for a transient."""
     if len(rises) != len(found):
@@ -198,22 +223,116 @@ def tail(found, rises, delay, within=".xvm."):
     return max(rise * math.exp(-delay / device.tau) for device, rise in chosen)
 
 
+# the modulator's pairs by emitter node: signal pairs A and B and the dump, each axis
+PAIRS = {"eia": ("i", "a"), "eib": ("i", "b"), "eid": ("i", "dump"),
+         "eqa": ("q", "a"), "eqb": ("q", "b"), "eqd": ("q", "dump")}
+WEIGHTS = re.compile(r"\bwgt2=(\S+)\s+wgt1=(\S+)\s+wgt0=(\S+)")
+VMCORE = pathlib.Path(__file__).resolve().parent.parent / "cells" / "vmcore.sp"
+IDLE_A = 1e-6
+
+
+def dac_weights(text):
+    """The three bit weights of the modulator's DAC, from its subcircuit's defaults."""
+    match = WEIGHTS.search(text)
+    if not match:
+        raise DataError("no wgt2= wgt1= wgt0= defaults in the modulator's subcircuit")
+    try:
+        return tuple(float(value) for value in match.groups())
+    except ValueError:
+        raise DataError(f"DAC weights are not numbers: {match.group(0)}") from None
+
+
+def pair_share(code, pair, weights):
+    """A pair's share of its axis's current, in DAC units, at a signed code."""
+    magnitude = abs(code)
+    signal = sum(weight for bit, weight in zip((4, 2, 1), weights) if magnitude & bit)
+    if pair == "dump":
+        return sum(weights) - signal
+    if pair == "a":
+        return signal if code > 0 else 0.0
+    return signal if code < 0 else 0.0
+
+
+def predict(found, last_dt, last_p, last_ic, codes, weights):
+    """Each modulator device's dtemp at new codes, from the point before.
+
+    The DAC sets each pair's current, so a device's new current is its pair's share
+    of the axis's current over the pair's devices, and its Vce is the one it had,
+    or its axis's mean where it carried none. Returns {index: dtemp}.
+    """
+    if not len(found) == len(last_dt) == len(last_p) == len(last_ic):
+        raise DataError("the point before has another number of HBTs")
+    groups = {}
+    for index, device in enumerate(found):
+        node = (device.emitter or "").rsplit(".", 1)[-1]
+        if node in PAIRS:
+            groups.setdefault(PAIRS[node], []).append(index)
+    if len(groups) != len(PAIRS):
+        raise DataError(f"modulator pairs found: {sorted(groups)}, expected all six")
+
+    code_of = {"i": codes[0], "q": codes[1]}
+    total = sum(weights)
+    prediction = {}
+    for axis in ("i", "q"):
+        members = [index for (group_axis, _), indices in groups.items() if group_axis == axis for index in indices]
+        unit = sum(last_ic[index] for index in members) / total
+        carrying = [last_p[index] / last_ic[index] for index in members if last_ic[index] > IDLE_A]
+        if unit <= 0 or not carrying:
+            raise DataError(f"axis {axis} carried no current at the point before")
+        vce_mean = sum(carrying) / len(carrying)
+        for (group_axis, pair), indices in groups.items():
+            if group_axis != axis:
+                continue
+            current = unit * pair_share(code_of[axis], pair, weights) / len(indices)
+            for index in indices:
+                vce = last_p[index] / last_ic[index] if last_ic[index] > IDLE_A else vce_mean
+                prediction[index] = current * vce * found[index].rth
+    return prediction
+
+
+def prediction_script(prediction):
+    lines = ["*ng_script", "* dtemps predicted from the codes, written by cupel.thermal", "setplot const"]
+    lines += [f"let thermal_dt[{index}] = {rise:.6g}" for index, rise in sorted(prediction.items())]
+    lines.append(f"let thermal_predicted = {1 if prediction else 0}")
+    return "\n".join(lines) + "\n"
+
+
+def last_point(folder):
+    """dtemp, power and collector current of every HBT at the point before, or None before the first."""
+    files = [folder / f"thermal_last_{name}.txt" for name in ("dt", "p", "ic")]
+    if not any(path.exists() for path in files):
+        return None
+    return [[row[1] for row in read_columns(path, 2)] for path in files]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("listing", help="output of ngspice's 'listing expand'")
     parser.add_argument("script", help="ngspice script to write")
     parser.add_argument("--analysis", action="store_true",
                         help="end the passes with the analysis in the deck's variable thermal_analysis")
+    codes = parser.add_mutually_exclusive_group()
+    codes.add_argument("--state", type=int, help="write the dtemps predicted at this state's codes instead")
+    codes.add_argument("--codes", type=int, nargs=2, metavar=("I", "Q"), help="the same at these signed codes")
     args = parser.parse_args(argv)
     try:
         found = devices(pathlib.Path(args.listing).read_text())
-    except (OSError, DataError) as error:
+        if args.state is not None or args.codes:
+            point = last_point(pathlib.Path(args.listing).resolve().parent)
+            prediction = {}
+            if point and not kit_heated(found):
+                pair = tuple(args.codes) if args.codes else codetable.parse(codetable.RTL.read_text())[args.state]
+                prediction = predict(found, *point, pair, dac_weights(VMCORE.read_text()))
+            pathlib.Path(args.script).write_text(prediction_script(prediction))
+            return
+    except (OSError, IndexError, DataError, codetable.TableError) as error:
         sys.exit(f"thermal: {error}")
     if kit_heated(found):
         pathlib.Path(args.script).write_text(kit_script(found, args.analysis))
         print(f"# thermal: {len(found)} HBTs with the kit's self-heating")
         return
     pathlib.Path(args.script).write_text(script(found, args.analysis))
+    pathlib.Path(args.script).with_name("thermal_apply.ng").write_text(apply_script(found))
     hottest = max(found, key=lambda device: device.rth)
     print(f"# thermal: {len(found)} HBTs, rth {min(d.rth for d in found):.4g} to {hottest.rth:.4g} K/W")
 
