@@ -300,9 +300,10 @@ Three changes together found every point by gmin stepping, in every state
 of the five mismatch samples at slow_hot, with no transient fallback (states
 and noise, about 12 CPU minutes for the corner where the failing runs had taken
 59). Self-heating was turned off (the kit's ``selft=0``) on the HBTs that
-dissipate under about 1 mW, the level below which the kit's own default left
-it off: the modulator core (at most about 1 mW, in a dump pair at slow_hot),
-the detector's squarer and the LNA's cascode-bias diodes. A ``.nodeset`` on
+dissipate under about 1 mW: the modulator core (at most about 1 mW, in a dump
+pair at slow_hot), the detector's squarer and the LNA's cascode-bias diodes.
+This note first said that the kit leaves self-heating off below 1 mW. That is
+wrong: the kit's npn13G2 has ``selft=1`` by default with no power threshold. A ``.nodeset`` on
 iref (0.9 V), added for a resistor-biased cascode that is gone, was removed,
 and the node shunt went from 10 fS to 1 nS (``rshunt=1e9``). The extraction cannot carry an
 instance parameter, so ``layout/reduce.py --hbt selft=0`` adds it to the
@@ -519,11 +520,13 @@ from the step's next value.
 Reference cells' self-heating in test mode
 ------------------------------------------
 
-Every bench runs with self-heating off (see "Operating point of the whole
-circuit"). The reference cells dissipate 1.3 to 1.5 mW each in test mode, so
-their warming was run on its own, with ``make testmode-warming`` (self-heating
-on in the twelve reference HBTs, det_en raised with reset held, and the
-sequence begun 20 ns later). The nominal test-mode phase error came out at
+At the time every bench ran with self-heating off (see "Operating point of the
+whole circuit"). The reference cells dissipate 1.3 to 1.5 mW each in test mode,
+so their warming was run on its own (``selft=1`` asked for in the twelve
+reference HBTs, det_en raised with reset held, and the sequence begun 20 ns
+later). ngspice shares ``selft`` between the npn13G2 instances of a netlist, so
+every HBT listed before the reference cells heated too, and the figures below
+are of a partly self-heated circuit, not of the reference cells alone. The nominal test-mode phase error came out at
 1.76 degrees at typical and 3.37 degrees at slow_hot. A warm start with the
 same self-heating (hand runs of the same decks) gave 2.23 and 4.09 degrees,
 and with self-heating off the bench gives 0.23 and 0.29 degrees. The warm-up
@@ -538,6 +541,65 @@ is not: with the I reference selected the modulator's base bias (vb) and both
 pairs of taps sit 1 mV lower than with the Q reference or none, repeatably, and
 without self-heating they do not move. The bias fit takes out a part of it
 (the fitted I bias goes from -2.7 to -12 percent). The cause of the asymmetry
-has not been found yet. The test-mode row is judged with self-heating off, as
-every row is, and with it on the nominal figure at slow_hot is 4.09 degrees
-against 6; mismatch samples with it on have not been run.
+has not been found yet. The test-mode row was then judged with self-heating off,
+as every row was, and with it on the nominal figure at slow_hot was 4.09
+degrees against 6; mismatch samples with it on were not run.
+
+With every HBT at selft=0 and each device's dtemp taken from its own
+dissipation (see "Self-heating in every bench"), the asymmetry is gone: at
+typical, nominal, the fitted I and Q biases are -2.72 and -2.70 percent and the
+test-mode error is 0.22 degrees (``testmode`` bench run by hand, schematic
+blocks with the extracted core). The asymmetry was therefore an effect of the
+shared ``selft``, which heated some devices and not others. ``make
+testmode-warming`` now turns the kit's self-heating on in every HBT.
+
+Self-heating in every bench
+---------------------------
+
+Every npn13G2 keeps ``selft=0``, and each bench heats every HBT by its own
+``dtemp``: an operating point, each device's dissipation times its thermal
+resistance (read back from the kit's card, 3.26 K/mW at Nx=4 and 11.35 K/mW at
+Nx=1, over its area draw), and again until no dtemp moves by more than 0.2 K
+(``cupel/thermal.py``). On one Nx=1 device this lands on the collector current
+of ``selft=1`` within 0.01 percent. The kit's own ``selft=1`` is kept for
+records only (``make selft``), because ngspice shares it between instances and
+it failed the whole circuit's stepping before.
+
+The first cut took two operating points in every state of the state loops,
+which nearly doubled the states and noise benches. Each state's modulator
+dtemps are now predicted from its codes (a pair's share of its axis's current
+over its devices, at the Vce each had) and checked against the state's own
+point, so after the first state every state of the typical run settled on the
+first pass. In a transient the dtemps are those of its operating point, found
+in a run of its own with the logic held in reset, because the co-simulated
+logic allows one analysis a run.
+
+Supply route and decoupling
+---------------------------
+
+With 50 pH and 0.3 ohm between an ideal source and vcc and no decoupling, the
+LNA with its balun had mu of -0.13 at 80 GHz at fast_cold, because the
+stage-1 load coil and the balun primary return their RF current through vcc.
+Two 20 um MIM plates (1.2 pF) at each LNA supply end gave mu of -1.17 at
+22 GHz with the same route, as the route rang against the small decoupling
+where the LNA still has gain. One 30 um plate a site without a feed resistor
+gave -1.17 at 27 GHz with 40 pH between the balun's supply end and its plates,
+and one 10 um plate gave 1.12 at 25 pH of route. Each decoupling site now has
+two 30 um ``cap_rfcmim`` plates on full-width feeds (about 6 pH together) and a
+damped bank of 20 ohm in series with a 60 um MIM, and each LNA stage takes vcc
+through 3.3 ohm of rppd. The stability bench first shared one vcc between its
+two copies of the LNA and drove the interstage probe in the S-parameter runs,
+which read a false mu of 0.33 at 119 GHz once a route was added; each copy now
+has its own route and the probe is driven only in the loop sweep.
+
+Level shifter back-feed into vddd
+---------------------------------
+
+The level shifter's cascode xc1 stood on the input inverter's output, which
+sits at vddd while the input is low. With vcc at 2.625 V, vddd at 1.08 V and
+fast devices at 85 C its gate was far enough above vddd to pass about 110 uA
+from vcc back into vddd, about 0.9 mA for the eight shifters. Each cascode now
+stands on its own pull-down with its own hold resistor, so no path joins vcc to
+vddd. The delay at slow_hot went from 0.421 to 0.440 ns (``levelshift``,
+schematic), and at that crossing the vddd source now delivers 0.32 uA instead
+of taking current back.
