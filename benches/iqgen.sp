@@ -21,8 +21,11 @@ xdetin in 0 cparasitic c={cdet}
 xdetqp qp 0 cparasitic c={cdet}
 xdetqn qn 0 cparasitic c={cdet}
 
-* modulator at I = +5, Q = +5, output coils and 100 ohm load
-.param ci2=1 ci1=0 ci0=1 cin=0 cq2=1 cq1=0 cq0=1 cqn=0
+* modulator at three code pairs, output coils and 100 ohm load
+.param icode=5 qcode=5
+.param ci2={floor(icode/4)} ci1={floor(icode/2)-2*floor(icode/4)} ci0={icode-2*floor(icode/2)}
+.param cq2={floor(qcode/4)} cq1={floor(qcode/2)-2*floor(qcode/4)} cq0={qcode-2*floor(qcode/2)}
+.param cin=0 cqn=0
 vi2 i2 0 {ci2*vdd}
 vi1 i1 0 {ci1*vdd}
 vi0 i0 0 {ci0*vdd}
@@ -47,46 +50,60 @@ rload outp outn 100
 .control
 set num_threads=1
 
-* without the detector cells
-ac lin 21 90e9 100e9
-let vi = v(ip) - v(in)
-let vq = v(qp) - v(qn)
-let ratio = vq / vi
-let err = 180/pi * ph(ratio) - 90
-let imb = db(ratio)
-let gain_i = db(vi)
-let err_off = vecmax(abs(err))
-let imb_off = vecmax(abs(imb))
-meas ac err94_off find err at=94e9
-meas ac gi94_off find gain_i at=94e9
-print err imb gain_i
-set bare = $curplot
+* The tap load moves a little with the code, so I and Q are stepped through
+* 5/5, 3/7 and 7/3, each without the detector cells and with 13 fF a tap.
+set err_off = 0
+set imb_off = 0
+set err_on = 0
+set imb_on = 0
+foreach ic 5 3 7
+  let qcv = 10 - $ic
+  set qc = "$&qcv"
+  alterparam icode = $ic
+  alterparam qcode = $qc
+  foreach cd 0 13f
+    alterparam cdet = $cd
+    reset
+    ac lin 21 90e9 100e9
+    let ratio = (v(qp) - v(qn)) / (v(ip) - v(in))
+    let err = 180/pi * ph(ratio) - 90
+    let imb = db(ratio)
+    let gain_i = db(v(ip) - v(in))
+    let err_max = vecmax(abs(err))
+    let imb_max = vecmax(abs(imb))
+    echo "I $ic, Q $qc, tap load $cd: quadrature error $&err_max deg, imbalance $&imb_max dB"
+    if $cd = 0
+      let e = max($err_off, err_max)
+      let m = max($imb_off, imb_max)
+      set err_off = "$&e"
+      set imb_off = "$&m"
+    else
+      let e = max($err_on, err_max)
+      let m = max($imb_on, imb_max)
+      set err_on = "$&e"
+      set imb_on = "$&m"
+    end
+    if $ic = 5
+      meas ac err94 find err at=94e9
+      meas ac gi94 find gain_i at=94e9
+      if $cd = 0
+        echo "err94_off = $&err94"
+        echo "gi94_off = $&gi94"
+      else
+        echo "err94_on = $&err94"
+        echo "gi94_on = $&gi94"
+      end
+    end
+  end
+end
 
-* with 13 fF on each tap
-alterparam cdet=13f
-reset
-ac lin 21 90e9 100e9
-let vi = v(ip) - v(in)
-let vq = v(qp) - v(qn)
-let ratio = vq / vi
-let err = 180/pi * ph(ratio) - 90
-let imb = db(ratio)
-let gain_i = db(vi)
-let err_on = vecmax(abs(err))
-let imb_on = vecmax(abs(imb))
-meas ac err94_on find err at=94e9
-meas ac gi94_on find gain_i at=94e9
-print err imb gain_i
-
-let worst_err = max({$bare}.err_off, err_on)
-let worst_imb = max({$bare}.imb_off, imb_on)
-let err_off_v = {$bare}.err_off
-let imb_off_v = {$bare}.imb_off
+let worst_err = max($err_off, $err_on)
+let worst_imb = max($imb_off, $imb_on)
 echo "iq_phase_err_deg = $&worst_err"
 echo "iq_imbalance_db = $&worst_imb"
-echo "iq_phase_err_bare_deg = $&err_off_v"
-echo "iq_imbalance_bare_db = $&imb_off_v"
-echo "iq_phase_err_det_deg = $&err_on"
-echo "iq_imbalance_det_db = $&imb_on"
+echo "iq_phase_err_bare_deg = $err_off"
+echo "iq_imbalance_bare_db = $imb_off"
+echo "iq_phase_err_det_deg = $err_on"
+echo "iq_imbalance_det_db = $imb_on"
 .endc
 .end

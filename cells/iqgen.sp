@@ -6,36 +6,41 @@
 * quadrature error is 2 atan of the product of (1 - w R C)/(1 + w R C) over the two
 * sections. It depends on the two RC products alone. Loads that are equal on the
 * four taps (modulator bases, detector cells, shunt coils) drop out of it, and a
-* common shift of R or C only slides the error curve along frequency. The poles sit
-* at 111.5 and 78.4 GHz, which spreads the error evenly over 90 to 100 GHz with RC
-* moving from 0.83 to 1.19 times nominal (fast_cold to slow corners).
+* common shift of R or C only slides the error curve along frequency.
+*
+* The I and Q taps are loaded alike only when the two codes are equal. At I = 3 and
+* Q = 7 the two axes' base admittances differ by about 5 percent, and the 50 and 77
+* ohm sections of the first network turned that into 5.9 degrees and 0.60 dB
+* (iqgen bench, typical, schematic). The sections are therefore built at 25 and 30
+* ohm, where the worst pair gives 2.74 degrees at typical and 0.35 dB at fast_cold.
+* The poles sit at 106.6 and 74.4 GHz.
 
-* section 1, 50 ohm and 28.6 fF (111.5 GHz)
-xr1a m0 inp gnd rppd w=8u l=1.27u
-xc1a m0 inn cap_cmim w=4.31u l=4.31u
-xr1b m1 inp gnd rppd w=8u l=1.27u
-xc1b m1 inp cap_cmim w=4.31u l=4.31u
-xr1c m2 inn gnd rppd w=8u l=1.27u
-xc1c m2 inp cap_cmim w=4.31u l=4.31u
-xr1d m3 inn gnd rppd w=8u l=1.27u
-xc1d m3 inn cap_cmim w=4.31u l=4.31u
+* section 1, 24.7 ohm and 60.5 fF
+xr1a m0 inp gnd rppd w=10u l=0.68u
+xc1a m0 inn cap_cmim w=6.3u l=6.3u
+xr1b m1 inp gnd rppd w=10u l=0.68u
+xc1b m1 inp cap_cmim w=6.3u l=6.3u
+xr1c m2 inn gnd rppd w=10u l=0.68u
+xc1c m2 inp cap_cmim w=6.3u l=6.3u
+xr1d m3 inn gnd rppd w=10u l=0.68u
+xc1d m3 inn cap_cmim w=6.3u l=6.3u
 
-* section 2, 77 ohm and 26.4 fF (78.4 GHz)
-xr2a ip m0 gnd rppd w=8u l=2.1u
-xc2a ip m3 cap_cmim w=4.14u l=4.14u
-xr2b qp m1 gnd rppd w=8u l=2.1u
-xc2b qp m0 cap_cmim w=4.14u l=4.14u
-xr2c in m2 gnd rppd w=8u l=2.1u
-xc2c in m1 cap_cmim w=4.14u l=4.14u
-xr2d qn m3 gnd rppd w=8u l=2.1u
-xc2d qn m2 cap_cmim w=4.14u l=4.14u
+* section 2, 30.4 ohm and 70.4 fF
+xr2a ip m0 gnd rppd w=10u l=0.9u
+xc2a ip m3 cap_cmim w=6.79u l=6.79u
+xr2b qp m1 gnd rppd w=10u l=0.9u
+xc2b qp m0 cap_cmim w=6.79u l=6.79u
+xr2c in m2 gnd rppd w=10u l=0.9u
+xc2c in m1 cap_cmim w=6.79u l=6.79u
+xr2d qn m3 gnd rppd w=10u l=0.9u
+xc2d qn m2 cap_cmim w=6.79u l=6.79u
 
 * Shunt coils across opposite phases tune out the node capacitance. They load all
 * four phases alike, so they set the gain and leave the quadrature alone.
-xlm02 m0 m2 coil l=80p
-xlm13 m1 m3 coil l=80p
-xlshi ip in coil l=50p
-xlshq qp qn coil l=50p
+xlm02 m0 m2 coil l=47p
+xlm13 m1 m3 coil l=47p
+xlshi ip in coil l=49p
+xlshq qp qn coil l=49p
 
 * wire loads
 xcwinp inp gnd cparasitic c=4f
