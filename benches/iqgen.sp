@@ -1,6 +1,8 @@
 iqgen with the modulator load, 90 to 100 GHz
 
-vcc vcc 0 {vdd}
+.include $ROOT/benches/route.inc
+vcc vcc_source 0 {vdd}
+xroute_vcc vcc_source vcc supply_route
 iref vcc iref 100u
 .nodeset v(iref)=0.9
 vlna lna 0 1.2
@@ -50,6 +52,10 @@ rload outp outn 100
 .control
 set num_threads=1
 
+* self-heating by each HBT's dtemp
+listing expand > thermal_listing.txt
+shell PYTHONPATH=$ROOT python3 -m cupel.thermal thermal_listing.txt thermal.ng
+
 * The tap load moves a little with the code, so I and Q are stepped through
 * 5/5, 3/7 and 7/3, each without the detector cells and with 13 fF a tap.
 set err_off = 0
@@ -64,6 +70,7 @@ foreach ic 5 3 7
   foreach cd 0 13f
     alterparam cdet = $cd
     reset
+    source thermal.ng
     ac lin 21 90e9 100e9
     let ratio = (v(qp) - v(qn)) / (v(ip) - v(in))
     let err = 180/pi * ph(ratio) - 90
@@ -105,5 +112,7 @@ echo "iq_phase_err_bare_deg = $err_off"
 echo "iq_imbalance_bare_db = $imb_off"
 echo "iq_phase_err_det_deg = $err_on"
 echo "iq_imbalance_det_db = $imb_on"
+echo "thermal_passes_max = $&thermal_passes_max"
+echo "thermal_rise_max_k = $&thermal_rise_max"
 .endc
 .end

@@ -603,3 +603,47 @@ stands on its own pull-down with its own hold resistor, so no path joins vcc to
 vddd. The delay at slow_hot went from 0.421 to 0.440 ns (``levelshift``,
 schematic), and at that crossing the vddd source now delivers 0.32 uA instead
 of taking current back.
+
+I/Q network at more than one code
+---------------------------------
+
+The iqgen bench loaded the network with the modulator at one code, I = Q = +5,
+where the polyphase at 50 and 77 ohm gave 0.74 degrees. Stepped to I = 3 and
+Q = 7 it gave 5.9 degrees and 0.60 dB at typical (iqgen, schematic), because
+its coil-tuned taps have a high impedance and the I and Q base admittances
+differ by about 5 percent when the two codes differ. The same polyphase at
+24.7 and 30.4 ohm, with its coils retuned, holds the worst of 5/5, 3/7 and 7/3,
+with and without the reference cells' load, to 2.74 degrees and 0.35 dB at the
+four corners. The bench now steps the three pairs. An early copy of a
+tap-admittance deck tied vb to 0 V, which turned the modulator off and
+understated the base load. A line of ``alterparam`` with several assignments
+changed only the first, so every assignment has its own line.
+
+All-pass I/Q generator
+----------------------
+
+Three RC lattice all-pass networks, each two branches of (1 - s tau)/(1 + s tau)
+with tau of (1 + sqrt 2)/w0 and (sqrt 2 - 1)/w0, were sized in a model of the
+network with the modulator's tap load per corner and code, which matched
+ngspice within about 0.1 degree and 0.2 dB on the polyphase, and run on
+transistors:
+
+#. Equal 60 fF capacitors with 68 and 11.7 ohm missed by 14 to 19 degrees and
+   4.7 to 5.7 dB over the corners, with -6.2 dB of tap gain at slow_hot,
+   because about 90 fF of base load on each tap swamps the lattice
+   capacitors.
+#. Sized with the tap load in it (13.2 ohm and 229 fF for I, 7.3 ohm and 61 fF
+   for Q, MIM added on the I taps, 33 ohm across the Q taps and 31.8 pH across
+   the input) it met both rows, at worst 2.50 degrees (slow_cold) and 0.397 dB
+   (slow_hot). The 7 ohm Q lattice, needed to swamp the load's variation with
+   code, corner and reference load, loads the balun heavily: tap gain -7.9 dB
+   at slow_hot, and in the whole circuit at slow_hot a mean gain of -7.5 dB
+   and a noise figure of 13.35 dB, against 0 and 11.
+#. Coils across the taps and 22 pH across the input gave 2.67 degrees but
+   0.42 dB at fast_cold and -6.5 dB of tap gain at slow_hot, because the two
+   branches present different impedances to the load they share.
+
+None meets the rows within the chain's gain and noise budget, so the product
+keeps the two-section RC polyphase, whose quadrature rests on its RC products
+alone but whose magnitude is not flat. The second attempt is kept as
+``cells/iqgen_allpass.sp``, which no bench uses.
