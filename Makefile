@@ -12,7 +12,7 @@ comma := ,
 RUN_CORNERS = $(or $(if $(filter slow,$(CORNER)),slow_hot slow_cold),$(if $(filter fast,$(CORNER)),fast_cold),$(CORNER))
 CORNER_LIST = $(subst $(eval) ,$(comma),$(strip $(RUN_CORNERS)))
 
-.PHONY: all rtl codetable tables states drive testmode testmode-warming function crossed core-gds core-netlist model model-drive model-testmode flow datasheet test logic check corner
+.PHONY: all rtl codetable tables states drive testmode testmode-warming function crossed core-gds core-netlist core-gain model model-drive model-testmode flow datasheet test logic check corner
 
 all: rtl core-netlist
 
@@ -76,13 +76,23 @@ core-gds: build/gds/vmcore.gds
 # simulation of the drawn core reads
 core-netlist: build/extracted/vmcore_sim.spice
 
+# with the output and base buses' estimated R and L in series, from the drawing's record
 build/extracted/vmcore_sim.spice: build/gds/vmcore.gds cells/vmcore.sp cells/vmdac.sp layout/reduce.py
 	signoff extract -D core_netlist= signoff/vmcore.toml vmcore
-	$(PYTHON) layout/reduce.py --hbt selft=0 build/extracted/vmcore.spice $@
+	$(PYTHON) layout/reduce.py --hbt selft=0 --buses build/gds/vmcore.buses.json build/extracted/vmcore.spice $@
 
 build/gds/vmcore.gds: layout/vmcore.py
 	mkdir -p build/gds
 	PYTHONPYCACHEPREFIX=build/pycache $${PYTHON_EXE:-$(PYTHON)} layout/vmcore.py --out build/gds/vmcore.gds
+
+# mean gain of the whole circuit at 94 GHz with the schematic core and with the drawn one, nominal
+core-gain: corner all
+	@for corner in $(RUN_CORNERS); do \
+	  $(SIM) states --corner $$corner --samples 0 --schematic --out $(RUNS)/core-gain/schematic || exit 1; \
+	  $(SIM) states --corner $$corner --samples 0 --out $(RUNS)/core-gain/drawn || exit 1; \
+	  echo "== $$corner: mean gain at 94 GHz, schematic and drawn core"; \
+	  $(PYTHON) -m cupel.core_gain $(RUNS)/core-gain/schematic/spec/states/$$corner $(RUNS)/core-gain/drawn/spec/states/$$corner || exit 1; \
+	done
 
 # the Verilog-A model fitted at each corner, against the transistors at 94 GHz
 model: corner all

@@ -9,9 +9,25 @@ and are dropped. Resistors and capacitors pass through unchanged, and so do
 HBTs, except that `--hbt NAME=VALUE` adds an instance parameter that the drawing
 cannot carry (the schematic's selft=0, no self-heating) to every npn13g2 that
 does not set it already.
+
+With `--buses FILE` (written by the drawing next to its GDS), the output and
+base buses get a series resistor and inductor each, which Magic's
+capacitance-only extraction leaves out. Each segment's R is the kit's sheet
+resistance times its squares, and its L the partial self-inductance of a
+straight bar less the mutual inductance to the line of the opposite phase that
+runs beside it, as both carry the differential current. A segment whose loads
+are spread along it counts a third of its R and L (to first order, the same
+input impedance and mean load voltage as the line), and equal branches fed in
+parallel divide it. Every load of the net, wiring capacitance too, is put
+behind the sum, which is printed segment by segment with the net's extracted
+capacitance. Only the resistance goes into the netlist: signoff refuses any
+element of a drawn cell's netlist that is not a kit device, a resistor or a
+capacitor, so the inductance is printed and not simulated.
 """
 
 import argparse
+import json
+import math
 import pathlib
 import re
 import sys
@@ -20,6 +36,14 @@ MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 SUMMED = ("w", "ng", "as", "ad", "ps", "pd")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.I)
+
+
+# kit's interconnect: sheet resistance (ohm/sq) and thickness (um), typical
+STACK = {
+    "Metal1": (0.110, 0.42), "Metal2": (0.088, 0.49), "Metal3": (0.088, 0.49), "Metal4": (0.088, 0.49),
+    "Metal5": (0.088, 0.49), "TopMetal1": (0.018, 2.0), "TopMetal2": (0.011, 3.0),
+}
+MU0_2PI = 0.2e-12  # H/um
 
 
 class NetlistError(Exception):
@@ -134,12 +158,122 @@ def emit(groups, order):
     return lines
 
 
+def bar_inductance(length, width, thickness):
+    """Partial self-inductance (H) of a straight rectangular bar, lengths in um."""
+    size = width + thickness
+    return MU0_2PI * length * (math.log(2 * length / size) + 0.5 + 0.2235 * size / length)
+
+
+def mutual_inductance(length, distance):
+    """Mutual inductance (H) of two parallel filaments of one length, lengths in um."""
+    ratio = length / distance
+    return MU0_2PI * length * (math.asinh(ratio) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
+
+
+def segment_values(segment):
+    """R (ohm) and L (H) of one drawn segment, and the share that the netlist takes."""
+    try:
+        net = segment["net"]
+        metal = segment["metal"]
+        length, width = float(segment["length"]), float(segment["width"])
+        branches = int(segment["branches"])
+        loads = segment["loads"]
+        pitch = segment.get("pitch")
+    except (KeyError, TypeError, ValueError) as error:
+        raise NetlistError(f"bus segment {segment!r}: {error}")
+    if metal not in STACK:
+        raise NetlistError(f"{net}: no sheet resistance for {metal!r}")
+    if loads not in ("end", "along"):
+        raise NetlistError(f"{net}: loads must be 'end' or 'along', not {loads!r}")
+    if not (length > 0 and width > 0 and branches >= 1) or (pitch is not None and not float(pitch) > width):
+        raise NetlistError(f"{net}: impossible segment {segment!r}")
+    sheet, thickness = STACK[metal]
+    resistance = sheet * length / width
+    inductance = bar_inductance(length, width, thickness)
+    if pitch is not None:
+        inductance -= mutual_inductance(length, float(pitch))
+    share = (1 / 3 if loads == "along" else 1.0) / branches
+    return resistance, inductance, share
+
+
+def node_fields(fields):
+    """Indices of the node fields of an element line."""
+    kind = fields[0][0].lower()
+    if kind in "rcl":
+        return [1, 2]
+    if kind == "x":
+        positional = [index for index, field in enumerate(fields) if index and "=" not in field]
+        return positional[:-1]
+    raise NetlistError(f"{fields[0]}: cannot place bus segments around this element")
+
+
+def add_buses(text, segments):
+    """The netlist with each bus net's loads moved behind its series R, and the lines
+    that report the R and L."""
+    buses = {}
+    for segment in segments:
+        resistance, inductance, share = segment_values(segment)
+        buses.setdefault(segment["net"], []).append((segment, resistance, inductance, share))
+    if not buses:
+        raise NetlistError("no bus segments")
+    inner = {net: f"{net}_bus" for net in buses}
+    capacitance = dict.fromkeys(buses, 0.0)
+    out, found, report = [], set(), []
+    for line in logical_lines(text):
+        fields = line.split()
+        if not fields or fields[0].startswith("*") or fields[0].startswith("."):
+            if fields and fields[0].lower() == ".subckt":
+                found |= set(fields[2:]) & set(buses)
+            if fields and fields[0].lower() == ".ends":
+                for net, parts in buses.items():
+                    if net in found:
+                        resistance = sum(r * share for _, r, _, share in parts)
+                        out.append(f"rbus_{net} {net} {inner[net]} {resistance:.4g}")
+            out.append(line)
+            continue
+        indices = node_fields(fields)
+        if fields[0][0].lower() == "c":
+            for index in indices:
+                if fields[index] in buses:
+                    capacitance[fields[index]] += value(fields[3])
+        for index in indices:
+            if fields[index] in inner:
+                fields[index] = inner[fields[index]]
+        out.append(" ".join(fields))
+    missing = sorted(set(buses) - found)
+    if missing:
+        raise NetlistError(f"bus nets that are no port: {', '.join(missing)}")
+    for net, parts in buses.items():
+        for segment, resistance, inductance, share in parts:
+            report.append(f"segment {net} {segment.get('part', '')}: {float(segment['length']):.1f} um of "
+                          f"{segment['metal']}, {float(segment['width']):.2f} um wide: "
+                          f"R {resistance:.3g} ohm, L {inductance * 1e12:.3g} pH, {share:.3g} of each counts")
+        resistance = sum(r * share for _, r, _, share in parts)
+        inductance = sum(ind * share for _, _, ind, share in parts)
+        report.append(f"bus {net}: extracted C {capacitance[net] * 1e15:.2f} fF, "
+                      f"series R {resistance:.3g} ohm added, L {inductance * 1e12:.3g} pH not added")
+    return "\n".join(out) + "\n", report
+
+
+def read_buses(path):
+    try:
+        record = json.loads(path.read_text())
+        segments = record["segments"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise NetlistError(f"{path}: {error}")
+    if not isinstance(segments, list):
+        raise NetlistError(f"{path}: segments is no list")
+    return segments
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("source", type=pathlib.Path)
     parser.add_argument("target", type=pathlib.Path)
     parser.add_argument("--hbt", action="append", default=[], metavar="NAME=VALUE",
                         help="an instance parameter for every npn13g2 that lacks it")
+    parser.add_argument("--buses", type=pathlib.Path, metavar="FILE",
+                        help="bus segments from the drawing, added in series with their nets")
     args = parser.parse_args(argv)
     try:
         hbt = {}
@@ -152,10 +286,15 @@ def main(argv=None):
         if ".subckt" not in text.lower():
             raise NetlistError(f"{args.source}: no subcircuit")
         reduced, merged, dropped = reduce(text, hbt)
+        report = []
+        if args.buses:
+            reduced, report = add_buses(reduced, read_buses(args.buses))
     except (OSError, NetlistError) as error:
         sys.exit(f"reduce: {error}")
     args.target.write_text(f"* merged from {args.source} by layout/reduce.py\n" + reduced)
     print(f"reduce: {merged} units merged, {dropped} tied dummies dropped")
+    for line in report:
+        print(f"reduce: {line}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 # Vector-modulator core layout from the kit's PCells, written to build/gds/vmcore.gds
 import argparse
+import json
 import os
 import sys
 
@@ -14,36 +15,58 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
 CUT, CUT_PITCH, ENCLOSURE = 0.19, 0.41, 0.05
 
-# HBT rows: pitch, half gap at the centre line, and local bus heights (um)
+# HBT array of one axis: three rows of eight, left of the centre line (um)
 HBT_PITCH = 7.2
-HBT_COLUMNS = 12
-CENTRE_GAP = 1.0
-EMITTER_Y = {"a": 2.6, "b": 0.0, "d": -2.6}
-COLLECTOR_Y = [4.8, 6.4, 8.0]
-BASE_Y = [-3.9, -6.5]
-ROW_SPACING = 10.4
+HBT_COLUMNS = 8
+CORE_GAP = 4.0
+TRUNK_GAP = 3.5
 
-# Point-symmetric placement of one axis: both rows hold two of every group.
+# Each quad row has one collector net, so its output bus runs once over it on
+# TopMetal1. Pair A and pair B each have one half in each quad row and sit on
+# alternate columns, symmetric about the axis centre.
+# name, centre y, drawn mirrored, devices outer to inner
 HBT_ROWS = [
-    ["ap", "bn", "dp", "an", "bp", "dn", "dn", "bp", "an", "dp", "bn", "ap"],
-    ["an", "bp", "dn", "ap", "bn", "dp", "dp", "bn", "ap", "dn", "bp", "an"],
+    ("p", 0.0, False, ["ap", "bn", "ap", "bn", "bn", "ap", "bn", "ap"]),
+    ("n", -10.4, True, ["bp", "an", "bp", "an", "an", "bp", "an", "bp"]),
+    ("d", -21.0, True, ["dp", "dn", "dp", "dn", "dn", "dp", "dn", "dp"]),
 ]
 COLLECTOR = {"ap": "outp", "an": "outn", "bp": "outn", "bn": "outp", "dp": "vcc", "dn": "vcc"}
+BASE_OFFSET = {"p": -0.7, "n": 0.7, "d": -0.7}
 
-# DAC current-source units: 4.5 um / 0.5 um each, 86 + 36 + 18 of them per axis
+# heights in a row's own frame: emitter buses and output bus over the device, vcc bus above
+EMITTER_Y = {"a": -1.0, "b": -2.4, "d": 0.0}
+OUTPUT_Y = 2.4
+RISER_Y = 2.0
+VCC_Y = 4.8
+
+# base bus pairs (p, n) in the core's frame: one between the quad rows, one over the dump row
+BASE_SETS = [(-3.6, -6.8), (-14.6, -17.6)]
+BASE_WIDTH = 0.3
+TRUNK_WIDTH = 0.4
+TRUNK_PITCH = 2.0
+OUTPUT_WIDTH = 1.64
+FEED_X = 2.5
+FEED_WIDTH = 2.0
+FEED_TOP = 8.0
+
+# DAC current-source units: 4.5 um / 0.5 um each, 86 + 36 + 18 of them per axis,
+# both axes in one array
 UNIT_PITCH = 1.6
 DAC_UNIT_W = 4.5
-DAC_COLUMNS = 35
+DAC_COLUMNS = 70
+DAC_ROWS = 4
 DAC_COUNTS = {"n2": 86, "n1": 36, "n0": 18}
+DAC_BUSES = ["i_n2", "q_n2", "i_n1", "q_n1", "i_n0", "q_n0"]
 BIAS_UNIT_W = 6.3
 BIAS_ROW = ["vbias"] * 3 + ["ib_lna", "iref", "ib_det"] + ["vbias"] * 6 + ["ib_det", "iref", "ib_lna"] + ["vbias"] * 3
 EDGE_DUMMIES = 2
-UNIT_ROW_PITCH = 9.4
+UNIT_ROW_PITCH = 12.4
 
 # switches of one axis, outer to inner: name, total W, fingers, drain (top) net, source (bottom) net, gate net
 SWITCHES = [
@@ -56,6 +79,7 @@ SWITCHES = [
     ("d0", 22.5, 2, "ed", "n0", "mag0b"),
     ("s0", 22.5, 2, "sig", "n0", "mag0"),
 ]
+SWITCH_GAP = 2.2
 GATE_TRACKS = ["negb", "neg", "mag2b", "mag2", "mag1b", "mag1", "mag0b", "mag0"]
 TOP_TRACKS = ["ea", "eb", "ed", "sig"]
 BOTTOM_TRACKS = ["sig", "n2", "n1", "n0"]
@@ -141,75 +165,129 @@ def fingers(devices, device):
 
 # HBTs
 
-def hbt(canvas, devices, x, emitter_net_y, collector_y, base_y, base_offset):
-    """One npn13G2 at (x, 0) with stubs to its collector, base and emitter buses. The two
-    rows share the base buses, so their base stubs sit to either side of the centre."""
+def hbt_columns():
+    """Column centres of the I axis, outer to inner, with the trunk gap in the middle."""
+    columns = []
+    for column in range(HBT_COLUMNS):
+        x = CORE_GAP + HBT_PITCH / 2 + HBT_PITCH * (HBT_COLUMNS - 1 - column)
+        if column < HBT_COLUMNS // 2:
+            x += TRUNK_GAP
+        columns.append(-x)
+    return columns
+
+
+def hbt(canvas, devices, x, emitter_y, collector, base_y, base_offset):
+    """One npn13G2 at (x, 0) in a row's frame. A quad device takes its collector
+    straight up to the output bus on TopMetal1, a dump device down a Metal2 stub to
+    the vcc bus."""
     canvas.place(devices.get("npn13G2", Nx=1), x, 0.0)
 
-    # collector strip up to its M3 bus
-    # The via pads stay inside the strips, because the emitter pad between them is
-    # wide metal and needs 0.24 um.
+    # collector
+    # The Via1 pads stay inside the strip, because the emitter pad below is wide
+    # metal and needs 0.24 um.
     canvas.cuts("Via1", x, 1.13, 3, 1, enclose_y=0.01)
-    canvas.box("Metal2", x - 0.35, 1.04, x + 0.35, collector_y)
-    canvas.cuts("Via2", x, collector_y, 2, 1)
+    if collector == "vcc":
+        canvas.box("Metal2", x - 0.35, 1.04, x + 0.35, VCC_Y)
+        canvas.cuts("Via2", x, VCC_Y, 2, 1)
+    else:
+        canvas.box("Metal2", x - 0.35, 1.04, x + 0.35, RISER_Y + 0.145)
+        canvas.stack(2, 5, x, RISER_Y, 2, 1)
+        canvas.box("Metal5", x - 0.31, RISER_Y - 0.145, x + 0.31, OUTPUT_Y + 0.31)
+        canvas.box("TopVia1", x - 0.21, OUTPUT_Y - 0.21, x + 0.21, OUTPUT_Y + 0.21)
 
-    # base strip down to its M3 bus
+    # base strip down to its Metal3 bus
     base_x = x + base_offset
     canvas.cuts("Via1", base_x, -1.14, 1, 1, enclose_y=0.01)
     canvas.box("Metal2", base_x - 0.2, -1.14, base_x + 0.2, base_y)
     canvas.cuts("Via2", base_x, base_y, 1, 1)
 
-    # emitter pad to its M4 bus through the row
+    # emitter pad to its Metal4 bus
     canvas.cuts("Via2", x, 0.0, 2, 1)
-    canvas.box("Metal3", x - 0.35, min(0.0, emitter_net_y) - 0.3, x + 0.35, max(0.0, emitter_net_y) + 0.3)
-    canvas.cuts("Via3", x, emitter_net_y, 2, 1)
+    canvas.box("Metal3", x - 0.35, min(0.0, emitter_y) - 0.3, x + 0.35, max(0.0, emitter_y) + 0.3)
+    canvas.cuts("Via3", x, emitter_y, 2, 1)
 
 
 def hbt_axis(canvas, devices, axis):
-    """One axis (24 HBTs in two rows) left of the centre line, with its straps at the outer end."""
-    columns = [-(CENTRE_GAP + HBT_PITCH / 2 + HBT_PITCH * (HBT_COLUMNS - 1 - c)) for c in range(HBT_COLUMNS)]
+    """The 24 HBTs of one axis, their emitter buses and straps, base buses and base trunks.
+    Returns the strap positions and the geometry that the bus record needs."""
+    columns = hbt_columns()
     outer = columns[0] - 3.35
     strap_x = {"a": outer - 5.4, "b": outer - 3.4, "d": outer - 1.4}
-    collector_strap_x = {"outp": outer - 7.4, "vcc": outer - 9.0, "outn": outer - 10.6}
-    edge = outer - 12.0
-    base_nets = [axis + "p", axis + "n"]
-    for row, pattern in enumerate(HBT_ROWS):
-        flip = row == 1
-        centre = -ROW_SPACING * row
-        local = canvas.at(0.0, centre, mirror_y=flip)
-        # vcc runs between outp and outn to keep their coupling low
-        order = ["outp", "vcc", "outn"] if not flip else ["outn", "vcc", "outp"]
-        collector_y = {net: y for net, y in zip(order, COLLECTOR_Y)}
-        base_local = BASE_Y if not flip else [-(ROW_SPACING + y) for y in BASE_Y]
-        base_y = {net: y for net, y in zip(base_nets, base_local)}
+    inner = columns[-1]
+    base_nets = {"p": axis + "p", "n": axis + "n"}
+
+    groups_y = {}
+    for name, centre, mirrored, pattern in HBT_ROWS:
+        local = canvas.at(0.0, centre, mirror_y=mirrored)
+        sign = -1.0 if mirrored else 1.0
+        base_set = BASE_SETS[0] if name in ("p", "n") else BASE_SETS[1]
+        base_y = {side: (y - centre) * sign for side, y in zip("pn", base_set)}
+        used = sorted({kind[0] for kind in pattern})
         for x, kind in zip(columns, pattern):
             group, side = kind[0], kind[1]
-            hbt(local, devices, x, EMITTER_Y[group], collector_y[COLLECTOR[kind]], base_y[axis + side],
-                0.7 if flip else -0.7)
+            hbt(local, devices, x, EMITTER_Y[group], COLLECTOR[kind], base_y[side], BASE_OFFSET[name])
 
-        # row buses: collectors to the centre line, emitters to their straps
-        for net, y in collector_y.items():
-            local.box("Metal3", collector_strap_x[net] - 0.4, y - 0.4, 0.0, y + 0.4)
-            local.stack(3, 5, collector_strap_x[net], y, 2, 2)
-            if not flip and net != "vcc":
-                local.label("Metal3", -2.0, y, net)
-        for group, y in EMITTER_Y.items():
-            local.box("Metal4", strap_x[group] - 0.4, y - 0.4, columns[-1] + 0.5, y + 0.4)
+        # emitter buses out to their straps
+        for group in used:
+            y = EMITTER_Y[group]
+            local.box("Metal4", strap_x[group] - 0.4, y - 0.4, inner + 0.5, y + 0.4)
             local.cuts("Via4", strap_x[group], y, 1, 2)
+            groups_y.setdefault(group, []).append(centre + sign * y)
 
-    # shared base buses between the rows, out to the edge for the ports
-    for net, y in zip(base_nets, BASE_Y):
-        canvas.box("Metal3", edge, y - 0.25, columns[-1] + 1.2, y + 0.25)
-        canvas.label("Metal3", edge + 0.5, y, net)
+    # straps down from the rows; their lower ends are set by the switch tracks
+    strap_top = {group: max(ys) for group, ys in groups_y.items()}
 
-    # collector straps join the rows
-    top = COLLECTOR_Y
-    bottom = [-ROW_SPACING - y for y in COLLECTOR_Y]
-    spans = {"outp": (top[0], bottom[2]), "vcc": (top[1], bottom[1]), "outn": (top[2], bottom[0])}
-    for net, (y_top, y_bottom) in spans.items():
-        x = collector_strap_x[net]
-        canvas.box("Metal5", x - 0.4, y_bottom - 0.5, x + 0.4, y_top + 0.5)
-    return strap_x, edge
+    # base buses, fed at the axis centre by one Metal5 trunk a net
+    trunk_x = (columns[HBT_COLUMNS // 2 - 1] + columns[HBT_COLUMNS // 2]) / 2
+    left, right = columns[0] - 1.2, inner + 1.2
+    trunks = {"p": trunk_x - TRUNK_PITCH / 2, "n": trunk_x + TRUNK_PITCH / 2}
+    for base_set in BASE_SETS:
+        for side, y in zip("pn", base_set):
+            canvas.box("Metal3", left, y - BASE_WIDTH / 2, right, y + BASE_WIDTH / 2)
+            canvas.stack(3, 5, trunks[side], y, 1, 2)
+    record = []
+    for index, side in enumerate("pn"):
+        top, bottom = BASE_SETS[0][index], BASE_SETS[1][index]
+        x = trunks[side]
+        canvas.box("Metal5", x - TRUNK_WIDTH / 2, bottom - 0.35, x + TRUNK_WIDTH / 2, top + 0.35)
+        canvas.label("Metal5", x, (top + bottom) / 2, base_nets[side])
+        record.append({"net": base_nets[side], "part": "trunk", "metal": "Metal5", "length": abs(top - bottom) / 2,
+                       "width": TRUNK_WIDTH, "loads": "end", "branches": 1, "pitch": TRUNK_PITCH})
+        record.append({"net": base_nets[side], "part": "bus", "metal": "Metal3",
+                       "length": max(trunk_x - left, right - trunk_x), "width": BASE_WIDTH, "loads": "along",
+                       "branches": 2, "pitch": abs(BASE_SETS[0][0] - BASE_SETS[0][1])})
+    return {"strap_x": strap_x, "strap_top": strap_top, "outer": outer, "inner": inner,
+            "columns": columns, "record": record}
+
+
+def output_buses(canvas, columns):
+    """outp over the upper quad rows, outn over the lower ones, each fed at the centre
+    line and taken up on TopMetal2 to the output coils above the core."""
+    reach = -columns[0] + 1.0
+    rows = {name: centre - (OUTPUT_Y if mirrored else -OUTPUT_Y) for name, centre, mirrored, _ in HBT_ROWS}
+    buses = {"outp": (rows["p"], -FEED_X), "outn": (rows["n"], FEED_X)}
+    for net, (y, feed_x) in buses.items():
+        canvas.box("TopMetal1", -reach, y - OUTPUT_WIDTH / 2, reach, y + OUTPUT_WIDTH / 2)
+        canvas.box("TopMetal1", feed_x - 0.95, y - 0.95, feed_x + 0.95, y + 0.95)
+        canvas.box("TopVia2", feed_x - 0.45, y - 0.45, feed_x + 0.45, y + 0.45)
+        canvas.box("TopMetal2", feed_x - FEED_WIDTH / 2, y - 1.0, feed_x + FEED_WIDTH / 2, FEED_TOP)
+        canvas.label("TopMetal2", feed_x, FEED_TOP - 1.0, net)
+    pitch = abs(buses["outp"][0] - buses["outn"][0])
+    record = []
+    for net, (y, feed_x) in buses.items():
+        record.append({"net": net, "part": "feed", "metal": "TopMetal2", "length": FEED_TOP - y,
+                       "width": FEED_WIDTH, "loads": "end", "branches": 1, "pitch": None})
+        record.append({"net": net, "part": "bus", "metal": "TopMetal1", "length": reach + FEED_X,
+                       "width": OUTPUT_WIDTH, "loads": "along", "branches": 2, "pitch": pitch})
+    return record
+
+
+def vcc_bus(canvas, columns):
+    """The dump collectors' bus across both axes, over the dump rows."""
+    name, centre, mirrored, _ = HBT_ROWS[2]
+    y = centre - VCC_Y if mirrored else centre + VCC_Y
+    canvas.box("Metal3", columns[0] - 0.5, y - 0.4, -columns[0] + 0.5, y + 0.4)
+    return y
 
 
 # MOS devices
@@ -316,9 +394,18 @@ def common_centroid(counts, columns, rows):
     return grid
 
 
-# one axis of switches and its DAC array
+# switches of one axis
 
-def dac_axis(canvas, devices, axis, strap_x, edge, top_y):
+def switch_row_width(devices):
+    """Distance from a switch row's outer edge to the end of its last switch."""
+    width = 2.5
+    for _, total, ng, _, _, _ in SWITCHES:
+        device = devices.get("nmosHV", w="%.4gu" % total, l="0.45u", ng=ng)
+        width += max(b.right for b in devices.boxes(device, "Metal1")) + SWITCH_GAP
+    return width
+
+
+def dac_axis(canvas, devices, axis, hbts, edge, top_y):
     """Gate and emitter tracks, the eight switches and the bottom tracks of one axis."""
     prefix = axis + "_"
     emitter = ("ea", "eb", "ed")
@@ -335,7 +422,7 @@ def dac_axis(canvas, devices, axis, strap_x, edge, top_y):
         tap = switch(canvas, devices, x, device_y, width, ng)
         tap.update(drain_net=drain, source_net=source, gate_net=gate)
         taps.append(tap)
-        x = tap["right"] + 2.2
+        x = tap["right"] + SWITCH_GAP
     inner = x
     for tap in taps:
         gx, gy = tap["gate"]
@@ -355,15 +442,14 @@ def dac_axis(canvas, devices, axis, strap_x, edge, top_y):
         canvas.box("Metal3", edge, y - 0.25, inner, y + 0.25)
         canvas.label("Metal3", edge + 0.5, y, prefix + net)
     for net, y in track_y.items():
-        start = strap_x[net[1]] - 0.4 if net in emitter else taps[0]["gate"][0]
         end = inner + 1.0 if net == "sig" else inner - 1.6
-        canvas.box("Metal4", start, y - 0.4, end, y + 0.4)
+        canvas.box("Metal4", edge + 1.0, y - 0.4, end, y + 0.4)
         if net in emitter:
-            canvas.cuts("Via4", strap_x[net[1]], y, 1, 2)
+            canvas.cuts("Via4", hbts["strap_x"][net[1]], y, 1, 2)
     for net, y in bottom_y.items():
         canvas.box("Metal3", edge + 2.0, y - 0.4, inner + 1.2, y + 0.4)
 
-    # substrate tie under the switches, taken to gnd at the outer strap
+    # substrate tie under the switches, taken to gnd at the outer edge
     tie_y = device_y - 2.0
     canvas.place(devices.get("ptap1", w="%.4gu" % (inner - 1.0 - (edge + 0.3)), l="0.78u"), edge + 0.3, tie_y)
     canvas.cuts("Via1", edge + 0.6, tie_y + 0.39, 1, 1)
@@ -374,113 +460,129 @@ def dac_axis(canvas, devices, axis, strap_x, edge, top_y):
 
     # emitter straps from the HBT rows down to their tracks
     for net in emitter:
-        sx = strap_x[net[1]]
-        canvas.box("Metal5", sx - 0.4, track_y[net] - 0.5, sx + 0.4, EMITTER_Y["a"] + 0.4)
-    return bottom_y, tie_y + 0.39
+        group = net[1]
+        x = hbts["strap_x"][group]
+        canvas.box("Metal5", x - 0.4, track_y[net] - 0.5, x + 0.4, hbts["strap_top"][group] + 0.4)
+    return {"bottom_y": bottom_y, "tie": (edge + 0.6, tie_y + 0.39), "inner": inner}
 
 
-def dac_array(canvas, devices, bottom_y, tie_y, x0, y_top):
-    """Current-source units of one axis: a dummy row above and below, four point-symmetric
-    rows between, and straps at the inner end."""
-    grid = common_centroid(DAC_COUNTS, DAC_COLUMNS, 4)
+# DAC array, both axes
+
+def dac_array(root, sides, devices, axes, y_top):
+    """Current-source units of both axes interleaved in one point-symmetric array, with a
+    dummy row above and below. The I bit nodes leave at the left end, the Q ones at the right."""
+    counts = {axis + "_" + net: count for axis in "iq" for net, count in DAC_COUNTS.items()}
+    grid = common_centroid(counts, DAC_COLUMNS, DAC_ROWS)
     rows = [[None] * DAC_COLUMNS] + grid + [[None] * DAC_COLUMNS]
-    buses = ["n2", "n1", "n0"]
+    width = unit_extent(devices, DAC_UNIT_W, DAC_COLUMNS + 2 * EDGE_DUMMIES)
+    x0 = -width / 2
     placed = []
     for index, nets in enumerate(rows):
         y = y_top - UNIT_ROW_PITCH * (index + 1)
-        active = any(nets)
-        placed.append(unit_row(canvas.at(x0, 0.0), devices, y, nets, DAC_UNIT_W, buses, bias=active))
-    right = x0 + placed[0]["right"]
+        placed.append(unit_row(root.at(x0, 0.0), devices, y, nets, DAC_UNIT_W, DAC_BUSES, bias=any(nets)))
+    active = placed[1:-1]
 
-    # straps: gnd and bias on Metal2, the bit nodes on Metal4 up to the bottom tracks
-    gnd_x, bias_x = right + 1.3, right + 2.5
-    strap_x = {net: right + 3.7 + 1.2 * k for k, net in enumerate(buses)}
-    top = placed[0]["gnd"]
-    bottom = placed[-1]["gnd"]
-    canvas.box("Metal2", gnd_x - 0.3, bottom - 0.3, gnd_x + 0.3, top + 0.3)
-    for row in placed:
-        canvas.box("Metal1", right, row["gnd"] - 0.76, gnd_x + 0.3, row["gnd"] + 0.76)
-        canvas.cuts("Via1", gnd_x, row["gnd"], 1, 2)
-    active_rows = placed[1:-1]
-    canvas.box("Metal2", bias_x - 0.3, active_rows[-1]["bias"] - 0.3, bias_x + 0.3, active_rows[0]["bias"] + 0.3)
-    for row in active_rows:
-        canvas.box("Metal1", right, row["bias"] - 0.13, bias_x + 0.3, row["bias"] + 0.13)
-        canvas.cuts("Via1", bias_x, row["bias"], 1, 1)
-        for net, y in row["buses"].items():
-            canvas.box("Metal3", right, y - 0.3, strap_x[net] + 0.3, y + 0.3)
-            canvas.cuts("Via3", strap_x[net], y, 1, 1)
-    for net, x in strap_x.items():
-        low = active_rows[-1]["buses"][net]
-        canvas.box("Metal4", x - 0.3, low - 0.3, x + 0.3, bottom_y[net] + 0.4)
-        canvas.cuts("Via3", x, bottom_y[net], 1, 2)
+    # Both ends are drawn in the I side's frame; the Q side is its mirror image.
+    end = x0
+    gnd_x, bias_x = end - 1.3, end - 2.5
+    strap_x = {net: end - 3.7 - 1.2 * k for k, net in enumerate(DAC_COUNTS)}
+    for axis, canvas in sides.items():
+        canvas.box("Metal2", gnd_x - 0.3, placed[-1]["gnd"] - 0.3, gnd_x + 0.3, placed[0]["gnd"] + 0.3)
+        for row in placed:
+            canvas.box("Metal1", gnd_x - 0.3, row["gnd"] - 0.76, end, row["gnd"] + 0.76)
+            canvas.cuts("Via1", gnd_x, row["gnd"], 1, 2)
+        canvas.box("Metal2", bias_x - 0.3, active[-1]["bias"] - 0.3, bias_x + 0.3, active[0]["bias"] + 0.3)
+        for row in active:
+            canvas.box("Metal1", bias_x - 0.3, row["bias"] - 0.13, end, row["bias"] + 0.13)
+            canvas.cuts("Via1", bias_x, row["bias"], 1, 1)
+            for net, x in strap_x.items():
+                y = row["buses"][axis + "_" + net]
+                canvas.box("Metal3", x - 0.3, y - 0.3, end, y + 0.3)
+                canvas.cuts("Via3", x, y, 1, 1)
+        bottom_y = axes[axis]["bottom_y"]
+        for net, x in strap_x.items():
+            low = active[-1]["buses"][axis + "_" + net]
+            canvas.box("Metal4", x - 0.3, low - 0.3, x + 0.3, bottom_y[net] + 0.4)
+            canvas.cuts("Via3", x, bottom_y[net], 1, 2)
 
-    # gnd out to the outer strap, which also takes the switch row's substrate tie
-    for row in placed:
-        canvas.box("Metal1", x0 - 3.7, row["gnd"] - 0.76, x0, row["gnd"] + 0.76)
-        canvas.cuts("Via1", x0 - 3.4, row["gnd"], 1, 2)
-    canvas.box("Metal2", x0 - 3.7, placed[-1]["gnd"] - 0.3, x0 - 3.1, tie_y + 0.3)
-    canvas.label("Metal2", x0 - 3.4, placed[-1]["gnd"], "gnd")
-    return {"gnd_x": gnd_x, "bias_x": bias_x, "rows": placed, "right": right}
+        # gnd out to the switch row's substrate tie along the upper dummy row
+        tie_x, tie_y = axes[axis]["tie"]
+        top_gnd = placed[0]["gnd"]
+        canvas.box("Metal1", tie_x - 0.3, top_gnd - 0.76, gnd_x, top_gnd + 0.76)
+        canvas.cuts("Via1", tie_x, top_gnd, 1, 2)
+        canvas.box("Metal2", tie_x - 0.3, top_gnd - 0.3, tie_x + 0.3, tie_y + 0.3)
+    root.label("Metal2", gnd_x, placed[-1]["gnd"], "gnd")
+    return {"gnd_x": gnd_x, "bias_x": bias_x, "rows": placed}
 
 
-# bias master, mirrors, base-bias sink, resistors and MIM on the centre line
+# bias master, mirrors, base-bias sink, resistors and MIM below the array
 
-def centre(canvas, devices, dac):
-    """The bias row sits level with the first active DAC row, so its gnd bar joins theirs."""
-    rows = dac["rows"]
+def bias(root, sides, devices, dac, vcc_y, vcc_x):
+    """The bias row shares the DAC array's gnd and gate straps. The base-bias resistors
+    and the MIM sit under it."""
+    last = dac["rows"][-1]
     x0 = -unit_extent(devices, BIAS_UNIT_W, len(BIAS_ROW) + 2 * EDGE_DUMMIES) / 2
-    y = rows[1]["gnd"] + 1.1
+    y = last["gnd"] + 1.1 - UNIT_ROW_PITCH
     buses = ["iref", "ib_lna", "ib_det", "vbias"]
-    row = unit_row(canvas.at(x0, 0.0), devices, y, BIAS_ROW, BIAS_UNIT_W, buses)
+    row = unit_row(root.at(x0, 0.0), devices, y, BIAS_ROW, BIAS_UNIT_W, buses)
     right = x0 + row["right"]
-    bias_x = -dac["bias_x"]
-    gnd_x = -dac["gnd_x"]
+    gnd_x, bias_x = dac["gnd_x"], dac["bias_x"]
 
-    # gnd and the gate bar out to both DAC arrays' straps
-    canvas.box("Metal1", -gnd_x - 0.3, row["gnd"] - 0.76, gnd_x + 0.3, row["gnd"] + 0.76)
-    canvas.box("Metal1", -bias_x - 0.3, row["bias"] - 0.13, bias_x + 0.3, row["bias"] + 0.13)
-    for side in (-1, 1):
-        canvas.cuts("Via1", side * bias_x, row["bias"], 1, 1)
-        canvas.box("Metal2", side * bias_x - 0.3, rows[1]["bias"], side * bias_x + 0.3, row["bias"] + 0.3)
+    # gnd and the gate bar out to both ends' straps
+    root.box("Metal1", gnd_x - 0.3, row["gnd"] - 0.76, -gnd_x + 0.3, row["gnd"] + 0.76)
+    root.box("Metal1", bias_x - 0.3, row["bias"] - 0.13, -bias_x + 0.3, row["bias"] + 0.13)
+    for canvas in sides.values():
+        canvas.cuts("Via1", gnd_x, row["gnd"], 1, 2)
+        canvas.box("Metal2", gnd_x - 0.3, row["gnd"] - 0.3, gnd_x + 0.3, last["gnd"])
+        canvas.cuts("Via1", bias_x, row["bias"], 1, 1)
+        canvas.box("Metal2", bias_x - 0.3, row["bias"] - 0.3, bias_x + 0.3, dac["rows"][-2]["bias"])
 
     # master drain to the gate bar
     tap = right + 1.2
-    canvas.box("Metal3", right, row["buses"]["iref"] - 0.3, tap + 0.3, row["buses"]["iref"] + 0.3)
-    canvas.stack(1, 3, tap, row["bias"], 1, 2)
-    canvas.box("Metal3", tap - 0.3, row["bias"] - 0.2, tap + 0.3, row["buses"]["iref"])
+    root.box("Metal3", right, row["buses"]["iref"] - 0.3, tap + 0.3, row["buses"]["iref"] + 0.3)
+    root.stack(1, 3, tap, row["bias"], 1, 2)
+    root.box("Metal3", tap - 0.3, row["bias"] - 0.2, tap + 0.3, row["buses"]["iref"])
     for net in ("iref", "ib_lna", "ib_det"):
-        canvas.label("Metal3", x0 + 1.0, row["buses"][net], net)
+        root.label("Metal3", x0 + 1.0, row["buses"][net], net)
 
-    # base-bias resistors between the switch rows: vcc above, vbias below
+    # base-bias resistors under the row, their upper ends on vbias
     vbias_y = row["buses"]["vbias"]
     feed = devices.get("rppd", w="2u", l="4.25u")
     damp = devices.get("rppd", w="3.67u", l="0.5u")
-    feed_y = vbias_y + 3.0
-    canvas.place(feed, -1.0, feed_y)
-    canvas.place(damp, 2.5, feed_y)
-    for x in (0.0, 2.5 + 3.67 / 2):
-        canvas.stack(1, 3, x, feed_y - 0.28, 2, 1)
-        canvas.box("Metal3", x - 0.3, vbias_y, x + 0.3, feed_y - 0.28)
-    canvas.stack(1, 5, 0.0, feed_y + 4.25 + 0.28, 2, 1)
-    canvas.box("Metal5", -0.4, feed_y + 4.25 + 0.28, 0.4, COLLECTOR_Y[1])
-    canvas.stack(3, 5, 0.0, COLLECTOR_Y[1], 2, 1)
-    canvas.label("Metal5", 0.0, COLLECTOR_Y[1] - 2.0, "vcc")
-    canvas.box("Metal1", 2.5 + 0.02, feed_y + 0.63, 2.5 + 3.65, feed_y + 0.93)
-    canvas.label("Metal1", 2.5 + 3.67 / 2, feed_y + 0.78, "vb")
+    feed_x, damp_x = -13.0, -6.0
+    feed_y = y - 9.0
+    damp_y = feed_y + 3.75
+    upper = feed_y + 4.25 + 0.28
+    root.place(feed, feed_x, feed_y)
+    root.place(damp, damp_x, damp_y)
+    root.box("Metal1", feed_x + 1.0, upper - 0.15, damp_x + 1.0, upper + 0.15)
+    join_x = (feed_x + damp_x) / 2 + 0.5
+    root.stack(1, 5, join_x, upper, 2, 1)
+    root.box("Metal5", join_x - 0.4, upper - 0.2, join_x + 0.4, vbias_y + 0.3)
+    root.stack(3, 5, join_x, vbias_y, 2, 1)
+    root.label("Metal1", damp_x + 3.67 / 2, damp_y - 0.28, "vb")
 
-    # MIM below the bias row: top plate to vbias, bottom plate to the lowest gnd bar
+    # feed's lower end to the vcc bus over the dump rows
+    lower = feed_y - 0.28
+    root.box("Metal1", vcc_x - 0.5, lower - 0.15, feed_x + 1.98, lower + 0.15)
+    root.stack(1, 5, vcc_x, lower, 2, 1)
+    root.box("Metal5", vcc_x - 0.4, lower - 0.2, vcc_x + 0.4, vcc_y + 0.3)
+    root.stack(3, 5, vcc_x, vcc_y, 2, 1)
+    root.label("Metal5", vcc_x, vcc_y, "vcc")
+
+    # MIM under the row: top plate to vbias on TopMetal1, bottom plate to the row's gnd bar
     side = 25.0
-    mim_y = rows[-1]["gnd"] + 2.5
-    canvas.place(devices.get("cmim", w="25u", l="25u"), -side / 2, mim_y)
-    canvas.box("TopMetal1", -1.0, mim_y + side - 1.0, 1.0, vbias_y + 1.0)
-    canvas.box("TopVia1", -0.21, vbias_y - 0.21, 0.21, vbias_y + 0.21)
-    canvas.box("Metal5", -0.4, vbias_y - 0.4, 0.4, vbias_y + 0.4)
-    canvas.stack(3, 5, 0.0, vbias_y, 2, 1)
-    canvas.box("Metal3", -0.3, vbias_y - 0.3, 0.3, vbias_y + 0.3)
-    canvas.box("Metal5", -2.0, rows[-1]["gnd"] - 0.5, 2.0, mim_y)
-    canvas.stack(1, 5, 0.0, rows[-1]["gnd"], 4, 2)
-    canvas.box("Metal1", -gnd_x - 0.3, rows[-1]["gnd"] - 0.76, gnd_x + 0.3, rows[-1]["gnd"] + 0.76)
-    canvas.label("Metal1", -gnd_x + 1.0, rows[-1]["gnd"], "gnd")
+    mim_x = 0.0
+    mim_y = y - 3.6 - side - 0.6
+    centre = mim_x + side / 2
+    root.place(devices.get("cmim", w="25u", l="25u"), mim_x, mim_y)
+    root.box("TopMetal1", centre - 1.0, mim_y + side - 1.0, centre + 1.0, vbias_y + 1.0)
+    root.box("TopVia1", centre - 0.21, vbias_y - 0.21, centre + 0.21, vbias_y + 0.21)
+    root.box("Metal5", centre - 0.4, vbias_y - 0.4, centre + 0.4, vbias_y + 0.4)
+    root.stack(3, 5, centre, vbias_y, 2, 1)
+    tie_x = mim_x + side - 3.0
+    root.box("Metal5", tie_x - 1.0, mim_y + side, tie_x + 1.0, row["gnd"] + 0.5)
+    root.stack(1, 5, tie_x, row["gnd"], 4, 2)
 
 
 def build(path, png=None):
@@ -491,17 +593,29 @@ def build(path, png=None):
     root = Canvas(layout, top)
     sides = {"i": root, "q": Canvas(layout, top, pya.DTrans(pya.DTrans.M90))}
 
-    # The Q side is the I side mirrored about the centre line, so the two axes load
-    # their base and emitter nodes alike.
-    for axis, canvas in sides.items():
-        strap_x, edge = hbt_axis(canvas, devices, axis)
-        bottom_y, tie_y = dac_axis(canvas, devices, axis, strap_x, edge, -ROW_SPACING - COLLECTOR_Y[2] - 2.4)
-        dac = dac_array(canvas, devices, bottom_y, tie_y, edge + 4.0, min(bottom_y.values()) - 1.0)
+    # HBT arrays, I left and Q right of the centre line, which the output feeds follow
+    hbts = {axis: hbt_axis(canvas, devices, axis) for axis, canvas in sides.items()}
+    columns = hbts["i"]["columns"]
+    record = output_buses(root, columns)
+    for axis in sides:
+        record += hbts[axis]["record"]
+    vcc_y = vcc_bus(root, columns)
 
-    # The centre takes its strap positions from the last (Q) array, which mirror the I array's.
-    centre(root, devices, dac)
+    # switch rows under the arrays, their inner ends at the centre line
+    width = switch_row_width(devices)
+    edge = min(-(CORE_GAP / 2 + width), hbts["i"]["strap_x"]["a"] - 2.0)
+    top_y = vcc_y - 2.8
+    axes = {axis: dac_axis(canvas, devices, axis, hbts[axis], edge, top_y) for axis, canvas in sides.items()}
+
+    # one DAC array for both axes, then the bias row
+    y_top = min(axes["i"]["bottom_y"].values()) - 1.0
+    dac = dac_array(root, sides, devices, axes, y_top)
+    vcc_x = (columns[HBT_COLUMNS // 2] + columns[HBT_COLUMNS // 2 + 1]) / 2
+    bias(root, sides, devices, dac, vcc_y, vcc_x)
 
     layout.write(path)
+    with open(os.path.splitext(path)[0] + ".buses.json", "w") as handle:
+        json.dump({"segments": record}, handle, indent=1)
     if png:
         picture(path, png)
 

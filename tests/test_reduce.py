@@ -71,3 +71,67 @@ def test_garbled_netlists_fail(text, message):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit, match="reduce"):
         reduce.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])
+
+
+def test_bar_inductance_known_values():
+    # 100 um of 1 um Metal3, 0.49 um thick: 0.2 pH/um x 100 um x (ln(200 / 1.49) + 0.5 + 0.0033)
+    assert reduce.bar_inductance(100, 1.0, 0.49) == pytest.approx(108.06e-12, rel=1e-3)
+    # two 100 um filaments 2 um apart: 0.2 pH/um x 100 um x (asinh 50 - sqrt(1.0004) + 0.02)
+    assert reduce.mutual_inductance(100, 2.0) == pytest.approx(20 * (4.60527 - 1.0002 + 0.02) * 1e-12, rel=1e-4)
+    # a partner line of the opposite phase lowers the inductance, a farther one less
+    near = reduce.segment_values({"net": "ip", "metal": "Metal3", "length": 100, "width": 1.0,
+                                  "loads": "end", "branches": 1, "pitch": 2.0})
+    far = reduce.segment_values({"net": "ip", "metal": "Metal3", "length": 100, "width": 1.0,
+                                 "loads": "end", "branches": 1, "pitch": 20.0})
+    assert 0 < near[1] < far[1] < reduce.bar_inductance(100, 1.0, 0.49)
+
+
+def test_segment_resistance_and_share():
+    resistance, _, share = reduce.segment_values({"net": "outp", "metal": "TopMetal1", "length": 60, "width": 1.5,
+                                                  "loads": "along", "branches": 2, "pitch": None})
+    assert resistance == pytest.approx(0.018 * 40)
+    assert share == pytest.approx(1 / 6)
+    _, _, share = reduce.segment_values({"net": "outp", "metal": "TopMetal2", "length": 10, "width": 2,
+                                         "loads": "end", "branches": 1})
+    assert share == 1.0
+
+
+def test_buses_put_loads_behind_their_resistance():
+    segments = reduce.read_buses(CASES / "extracted_buses.json")
+    text, report = reduce.add_buses((CASES / "extracted_buses.spice").read_text(), segments)
+    lines = text.splitlines()
+    found = devices(text)
+    assert found["X1"].split()[1:5] == ["outp_bus", "ip_bus", "e", "gnd"]
+    assert "Cw0 outp_bus gnd 20f" in lines and "Cw1 ip_bus outp_bus 1f" in lines and "Cw2 e gnd 3f" in lines
+    # outp: the feed whole, and a sixth of each of two 60 um branches
+    outp = [line for line in lines if line.startswith("rbus_outp")][0].split()
+    assert outp[1:3] == ["outp", "outp_bus"]
+    assert float(outp[3]) == pytest.approx(0.011 * 5 + 0.018 * 40 / 6, rel=1e-3)
+    ip = [line for line in lines if line.startswith("rbus_ip")][0].split()
+    assert float(ip[3]) == pytest.approx(0.088 * 30 / 3, rel=1e-3)
+    assert lines.index(" ".join(outp)) < lines.index(".ends core")
+    assert lines[1].split()[2:] == ["outp", "ip", "e", "gnd"]
+    summary = [line for line in report if line.startswith("bus outp")][0]
+    assert "extracted C 21.00 fF" in summary
+    assert len([line for line in report if line.startswith("segment")]) == 3
+
+
+@pytest.mark.parametrize("segment, message", [
+    ({"net": "outp", "metal": "Metal9", "length": 10, "width": 1, "loads": "end", "branches": 1}, "sheet"),
+    ({"net": "outp", "metal": "Metal3", "length": -10, "width": 1, "loads": "end", "branches": 1}, "impossible"),
+    ({"net": "outp", "metal": "Metal3", "length": 10, "width": 1, "loads": "end", "branches": 1, "pitch": 0.5},
+     "impossible"),
+    ({"net": "outp", "metal": "Metal3", "length": 10, "width": 1, "loads": "middle", "branches": 1}, "loads"),
+    ({"net": "outp", "metal": "Metal3", "width": 1, "loads": "end", "branches": 1}, "length"),
+    ({"net": "vb", "metal": "Metal3", "length": 10, "width": 1, "loads": "end", "branches": 1}, "no port"),
+])
+def test_garbled_segments_fail(segment, message):
+    with pytest.raises(reduce.NetlistError, match=message):
+        reduce.add_buses((CASES / "extracted_buses.spice").read_text(), [segment])
+
+
+def test_garbled_bus_file_fails(tmp_path):
+    (tmp_path / "buses.json").write_text('{"segments": ')
+    with pytest.raises(SystemExit, match="reduce"):
+        reduce.main([str(CASES / "extracted_buses.spice"), str(tmp_path / "out.spice"),
+                     "--buses", str(tmp_path / "buses.json")])
