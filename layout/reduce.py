@@ -11,18 +11,20 @@ cannot carry (the schematic's selft=0, no self-heating) to every npn13g2 that
 does not set it already.
 
 With `--buses FILE` (written by the drawing next to its GDS), the output and
-base buses get a series resistor and inductor each, which Magic's
-capacitance-only extraction leaves out. Each segment's R is the kit's sheet
-resistance times its squares, and its L the partial self-inductance of a
-straight bar less the mutual inductance to the line of the opposite phase that
-runs beside it, as both carry the differential current. A segment whose loads
-are spread along it counts a third of its R and L (to first order, the same
-input impedance and mean load voltage as the line), and equal branches fed in
-parallel divide it. Every load of the net, wiring capacitance too, is put
-behind the sum, which is printed segment by segment with the net's extracted
-capacitance. Only the resistance goes into the netlist: signoff refuses any
-element of a drawn cell's netlist that is not a kit device, a resistor or a
-capacitor, so the inductance is printed and not simulated.
+base buses get a series resistor each, which Magic's capacitance-only
+extraction leaves out. The drawing lists each bus as straight pieces between
+its loads, each with the share of the net's load current that it carries. A
+piece's R is the kit's sheet resistance times its squares, and its L the
+partial self-inductance per length of the whole straight line less the mutual
+inductance to the line of the opposite phase beside it, since both carry the
+differential current. Weighting every piece by its share squared gives the
+series R and L that dissipate and store the same as the bus when the loads draw
+equal currents (a third of the whole for a uniformly loaded line). Every load of
+the net, wiring capacitance too, is put behind the sum, which is printed piece
+by piece with the net's extracted capacitance. Only the resistance goes into
+the netlist: signoff refuses any element of a drawn cell's netlist that is not
+a kit device, a resistor or a capacitor, so the inductance is printed and not
+simulated.
 """
 
 import argparse
@@ -171,29 +173,28 @@ def mutual_inductance(length, distance):
 
 
 def segment_values(segment):
-    """R (ohm) and L (H) of one drawn segment, and the share that the netlist takes."""
+    """R (ohm) and L (H) of one drawn segment, and the weight that the netlist gives them."""
     try:
         net = segment["net"]
         metal = segment["metal"]
         length, width = float(segment["length"]), float(segment["width"])
-        branches = int(segment["branches"])
-        loads = segment["loads"]
+        line = float(segment.get("line") or length)
+        share = float(segment["share"])
         pitch = segment.get("pitch")
+        pitch = None if pitch is None else float(pitch)
     except (KeyError, TypeError, ValueError) as error:
-        raise NetlistError(f"bus segment {segment!r}: {error}")
+        raise NetlistError(f"bus segment {segment!r}: {error!r}")
     if metal not in STACK:
         raise NetlistError(f"{net}: no sheet resistance for {metal!r}")
-    if loads not in ("end", "along"):
-        raise NetlistError(f"{net}: loads must be 'end' or 'along', not {loads!r}")
-    if not (length > 0 and width > 0 and branches >= 1) or (pitch is not None and not float(pitch) > width):
+    if not (0 < length <= line and width > 0 and 0 < share <= 1) or (pitch is not None and not pitch > width):
         raise NetlistError(f"{net}: impossible segment {segment!r}")
     sheet, thickness = STACK[metal]
     resistance = sheet * length / width
-    inductance = bar_inductance(length, width, thickness)
+    per_length = bar_inductance(line, width, thickness)
     if pitch is not None:
-        inductance -= mutual_inductance(length, float(pitch))
-    share = (1 / 3 if loads == "along" else 1.0) / branches
-    return resistance, inductance, share
+        per_length -= mutual_inductance(line, pitch)
+    inductance = per_length * length / line
+    return resistance, inductance, share ** 2
 
 
 def node_fields(fields):
@@ -247,7 +248,7 @@ def add_buses(text, segments):
         for segment, resistance, inductance, share in parts:
             report.append(f"segment {net} {segment.get('part', '')}: {float(segment['length']):.1f} um of "
                           f"{segment['metal']}, {float(segment['width']):.2f} um wide: "
-                          f"R {resistance:.3g} ohm, L {inductance * 1e12:.3g} pH, {share:.3g} of each counts")
+                          f"R {resistance:.3g} ohm, L {inductance * 1e12:.3g} pH, weight {share:.3g}")
         resistance = sum(r * share for _, r, _, share in parts)
         inductance = sum(ind * share for _, _, ind, share in parts)
         report.append(f"bus {net}: extracted C {capacitance[net] * 1e15:.2f} fF, "

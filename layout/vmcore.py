@@ -27,9 +27,9 @@ HBT_COLUMNS = 8
 CORE_GAP = 4.0
 TRUNK_GAP = 3.5
 
-# Each quad row has one collector net, so its output bus runs once over it on
-# TopMetal1. Pair A and pair B each have one half in each quad row and sit on
-# alternate columns, symmetric about the axis centre.
+# Each quad row has one collector net, so its output bus runs once along it. Pair A
+# and pair B each have one half in each quad row and sit on alternate columns,
+# symmetric about the axis centre.
 # name, centre y, drawn mirrored, devices outer to inner
 HBT_ROWS = [
     ("p", 0.0, False, ["ap", "bn", "ap", "bn", "bn", "ap", "bn", "ap"]),
@@ -39,21 +39,26 @@ HBT_ROWS = [
 COLLECTOR = {"ap": "outp", "an": "outn", "bp": "outn", "bn": "outp", "dp": "vcc", "dn": "vcc"}
 BASE_OFFSET = {"p": -0.7, "n": 0.7, "d": -0.7}
 
-# heights in a row's own frame: emitter buses and output bus over the device, vcc bus above
+# heights in a row's own frame: emitter buses, output bus and vcc bus
 EMITTER_Y = {"a": -1.0, "b": -2.4, "d": 0.0}
-OUTPUT_Y = 2.4
 RISER_Y = 2.0
 VCC_Y = 4.8
 
 # base bus pairs (p, n) in the core's frame: one between the quad rows, one over the dump row
-BASE_SETS = [(-3.6, -6.8), (-14.6, -17.6)]
+BASE_SETS = [(-3.6, -6.8), (-15.6, -18.4)]
 BASE_WIDTH = 0.3
 TRUNK_WIDTH = 0.4
 TRUNK_PITCH = 2.0
-OUTPUT_WIDTH = 1.64
 FEED_X = 2.5
 FEED_WIDTH = 2.0
 FEED_TOP = 8.0
+
+# The output buses run on Metal3, tapered to the kit's DC limit for Metal2 to Metal5
+# with the worst-case collector current beyond each point. A TopMetal1 bus of its
+# 1.64 um least width put more capacitance on the outputs in the extraction.
+COLLECTOR_MA = 0.8
+METAL_MA_PER_UM = 2.0
+OUTPUT_MIN_WIDTH = 0.3
 
 # DAC current-source units: 4.5 um / 0.5 um each, 86 + 36 + 18 of them per axis,
 # both axes in one array
@@ -177,23 +182,22 @@ def hbt_columns():
 
 
 def hbt(canvas, devices, x, emitter_y, collector, base_y, base_offset):
-    """One npn13G2 at (x, 0) in a row's frame. A quad device takes its collector
-    straight up to the output bus on TopMetal1, a dump device down a Metal2 stub to
-    the vcc bus."""
+    """One npn13G2 at (x, 0) in a row's frame, with Metal2 stubs from its collector to
+    the output or vcc bus and from its base to a base bus."""
     canvas.place(devices.get("npn13G2", Nx=1), x, 0.0)
 
     # collector
-    # The Via1 pads stay inside the strip, because the emitter pad below is wide
-    # metal and needs 0.24 um.
-    canvas.cuts("Via1", x, 1.13, 3, 1, enclose_y=0.01)
     if collector == "vcc":
+        # The Via1 pads stay inside the strip, because the emitter pad below is wide
+        # metal and needs 0.24 um.
+        canvas.cuts("Via1", x, 1.13, 3, 1, enclose_y=0.01)
         canvas.box("Metal2", x - 0.35, 1.04, x + 0.35, VCC_Y)
         canvas.cuts("Via2", x, VCC_Y, 2, 1)
     else:
-        canvas.box("Metal2", x - 0.35, 1.04, x + 0.35, RISER_Y + 0.145)
-        canvas.stack(2, 5, x, RISER_Y, 2, 1)
-        canvas.box("Metal5", x - 0.31, RISER_Y - 0.145, x + 0.31, OUTPUT_Y + 0.31)
-        canvas.box("TopVia1", x - 0.21, OUTPUT_Y - 0.21, x + 0.21, OUTPUT_Y + 0.21)
+        # Metal1 up from the strip first, so that no Metal2 pad faces the emitter pad.
+        canvas.box("Metal1", x - 0.55, 1.01, x + 0.55, RISER_Y + 0.2)
+        canvas.cuts("Via1", x, RISER_Y, 3, 1)
+        canvas.cuts("Via2", x, RISER_Y, 3, 1)
 
     # base strip down to its Metal3 bus
     base_x = x + base_offset
@@ -246,39 +250,90 @@ def hbt_axis(canvas, devices, axis):
             canvas.box("Metal3", left, y - BASE_WIDTH / 2, right, y + BASE_WIDTH / 2)
             canvas.stack(3, 5, trunks[side], y, 1, 2)
     record = []
+    loads = {}
+    for name, centre, mirrored, pattern in HBT_ROWS:
+        number = 0 if name in ("p", "n") else 1
+        for x, kind in zip(columns, pattern):
+            key = (kind[1], number)
+            loads.setdefault(key, {})
+            loads[key][x] = loads[key].get(x, 0) + 1
     for index, side in enumerate("pn"):
+        net = base_nets[side]
         top, bottom = BASE_SETS[0][index], BASE_SETS[1][index]
         x = trunks[side]
+        middle = (top + bottom) / 2
         canvas.box("Metal5", x - TRUNK_WIDTH / 2, bottom - 0.35, x + TRUNK_WIDTH / 2, top + 0.35)
-        canvas.label("Metal5", x, (top + bottom) / 2, base_nets[side])
-        record.append({"net": base_nets[side], "part": "trunk", "metal": "Metal5", "length": abs(top - bottom) / 2,
-                       "width": TRUNK_WIDTH, "loads": "end", "branches": 1, "pitch": TRUNK_PITCH})
-        record.append({"net": base_nets[side], "part": "bus", "metal": "Metal3",
-                       "length": max(trunk_x - left, right - trunk_x), "width": BASE_WIDTH, "loads": "along",
-                       "branches": 2, "pitch": abs(BASE_SETS[0][0] - BASE_SETS[0][1])})
+        canvas.label("Metal5", x, middle, net)
+        total = sum(sum(loads[(side, number)].values()) for number in (0, 1))
+        for number, end in enumerate((top, bottom)):
+            share = sum(loads[(side, number)].values()) / total
+            record.append({"net": net, "part": "trunk", "metal": "Metal5", "length": round(abs(end - middle), 3),
+                           "width": TRUNK_WIDTH, "share": share, "pitch": TRUNK_PITCH})
+            pitch = abs(BASE_SETS[number][0] - BASE_SETS[number][1])
+            for piece in pieces(net, "bus", "Metal3", BASE_WIDTH, trunk_x, loads[(side, number)], total, pitch):
+                record.append(piece)
     return {"strap_x": strap_x, "strap_top": strap_top, "outer": outer, "inner": inner,
             "columns": columns, "record": record}
 
 
-def output_buses(canvas, columns):
-    """outp over the upper quad rows, outn over the lower ones, each fed at the centre
-    line and taken up on TopMetal2 to the output coils above the core."""
-    reach = -columns[0] + 1.0
-    rows = {name: centre - (OUTPUT_Y if mirrored else -OUTPUT_Y) for name, centre, mirrored, _ in HBT_ROWS}
-    buses = {"outp": (rows["p"], -FEED_X), "outn": (rows["n"], FEED_X)}
-    for net, (y, feed_x) in buses.items():
-        canvas.box("TopMetal1", -reach, y - OUTPUT_WIDTH / 2, reach, y + OUTPUT_WIDTH / 2)
-        canvas.box("TopMetal1", feed_x - 0.95, y - 0.95, feed_x + 0.95, y + 0.95)
-        canvas.box("TopVia2", feed_x - 0.45, y - 0.45, feed_x + 0.45, y + 0.45)
-        canvas.box("TopMetal2", feed_x - FEED_WIDTH / 2, y - 1.0, feed_x + FEED_WIDTH / 2, FEED_TOP)
-        canvas.label("TopMetal2", feed_x, FEED_TOP - 1.0, net)
-    pitch = abs(buses["outp"][0] - buses["outn"][0])
+def pieces(net, part, metal, width, feed_x, loads, total, pitch=None):
+    """Record of a straight bus fed at feed_x: one piece between each pair of loads
+    going outwards, with the share of the net's load current that it carries.
+    loads maps x to the number of devices there; width is a number or a function of
+    the piece's index from the outer end."""
     record = []
-    for net, (y, feed_x) in buses.items():
-        record.append({"net": net, "part": "feed", "metal": "TopMetal2", "length": FEED_TOP - y,
-                       "width": FEED_WIDTH, "loads": "end", "branches": 1, "pitch": None})
-        record.append({"net": net, "part": "bus", "metal": "TopMetal1", "length": reach + FEED_X,
-                       "width": OUTPUT_WIDTH, "loads": "along", "branches": 2, "pitch": pitch})
+    for side in (-1, 1):
+        points = sorted((x for x in loads if (x - feed_x) * side > 0), key=lambda x: abs(x - feed_x))
+        if not points:
+            continue
+        line = abs(points[-1] - feed_x)
+        start = feed_x
+        for index, x in enumerate(points):
+            beyond = sum(loads[p] for p in points[index:])
+            drawn = width(len(points) - 1 - index) if callable(width) else width
+            record.append({"net": net, "part": part, "metal": metal, "length": round(abs(x - start), 3),
+                           "width": round(drawn, 3), "line": round(line, 3), "share": beyond / total,
+                           "pitch": pitch})
+            start = x
+    return record
+
+
+def output_buses(root, columns):
+    """outp over the upper quad rows, outn over the lower ones, each fed near the centre
+    line and taken up on TopMetal2 to the output coils above the core."""
+    rows = {name: (centre, mirrored, pattern) for name, centre, mirrored, pattern in HBT_ROWS}
+    buses = {"outp": ("p", -FEED_X), "outn": ("n", FEED_X)}
+    record = []
+    for net, (row, feed_x) in buses.items():
+        centre, mirrored, pattern = rows[row]
+        y = centre - RISER_Y if mirrored else centre + RISER_Y
+
+        # worst DC current beyond each column, for either sign of the code
+        worst = [max(sum(1 for kind in pattern[:index + 1] if kind[0] == group) for group in "ab")
+                 for index in range(len(pattern))]
+        widths = [max(OUTPUT_MIN_WIDTH, count * COLLECTOR_MA / METAL_MA_PER_UM) for count in worst]
+        loads = {}
+        for side in (1, -1):
+            xs = [side * x for x in columns]
+            ends = xs[1:] + [feed_x]
+            for x, end, width in zip(xs, ends, widths):
+                root.box("Metal3", min(x, end) - 0.55, y - width / 2, max(x, end) + 0.55, y + width / 2)
+                loads[x] = 1
+        record += pieces(net, "bus", "Metal3", lambda index: widths[index], feed_x, loads, len(loads))
+
+        # feed: both branches' current through the via arrays up to TopMetal2
+        root.cuts("Via3", feed_x, y, 6, 3)
+        root.cuts("Via4", feed_x, y, 6, 3)
+        root.box("Metal5", feed_x - 1.25, y - 0.8, feed_x + 1.25, y + 0.8)
+        for dx in (-0.84, 0.0, 0.84):
+            for dy in (-0.42, 0.42):
+                root.box("TopVia1", feed_x + dx - 0.21, y + dy - 0.21, feed_x + dx + 0.21, y + dy + 0.21)
+        root.box("TopMetal1", feed_x - 1.47, y - 1.05, feed_x + 1.47, y + 1.05)
+        root.box("TopVia2", feed_x - 0.45, y - 0.45, feed_x + 0.45, y + 0.45)
+        root.box("TopMetal2", feed_x - FEED_WIDTH / 2, y - 1.0, feed_x + FEED_WIDTH / 2, FEED_TOP)
+        root.label("TopMetal2", feed_x, FEED_TOP - 1.0, net)
+        record.append({"net": net, "part": "feed", "metal": "TopMetal2", "length": round(FEED_TOP - y, 3),
+                       "width": FEED_WIDTH, "share": 1.0, "pitch": None})
     return record
 
 

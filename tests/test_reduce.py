@@ -78,22 +78,43 @@ def test_bar_inductance_known_values():
     assert reduce.bar_inductance(100, 1.0, 0.49) == pytest.approx(108.06e-12, rel=1e-3)
     # two 100 um filaments 2 um apart: 0.2 pH/um x 100 um x (asinh 50 - sqrt(1.0004) + 0.02)
     assert reduce.mutual_inductance(100, 2.0) == pytest.approx(20 * (4.60527 - 1.0002 + 0.02) * 1e-12, rel=1e-4)
-    # a partner line of the opposite phase lowers the inductance, a farther one less
-    near = reduce.segment_values({"net": "ip", "metal": "Metal3", "length": 100, "width": 1.0,
-                                  "loads": "end", "branches": 1, "pitch": 2.0})
-    far = reduce.segment_values({"net": "ip", "metal": "Metal3", "length": 100, "width": 1.0,
-                                 "loads": "end", "branches": 1, "pitch": 20.0})
-    assert 0 < near[1] < far[1] < reduce.bar_inductance(100, 1.0, 0.49)
 
 
-def test_segment_resistance_and_share():
-    resistance, _, share = reduce.segment_values({"net": "outp", "metal": "TopMetal1", "length": 60, "width": 1.5,
-                                                  "loads": "along", "branches": 2, "pitch": None})
+def piece(**changes):
+    segment = {"net": "ip", "metal": "Metal3", "length": 100, "width": 1.0, "share": 1.0, "pitch": None}
+    segment.update(changes)
+    return segment
+
+
+def test_partner_line_lowers_the_inductance():
+    alone = reduce.segment_values(piece())[1]
+    near = reduce.segment_values(piece(pitch=2.0))[1]
+    far = reduce.segment_values(piece(pitch=20.0))[1]
+    assert alone == pytest.approx(reduce.bar_inductance(100, 1.0, 0.49))
+    assert 0 < near < far < alone
+
+
+def test_piece_of_a_longer_line_takes_its_inductance_per_length():
+    whole = reduce.segment_values(piece(length=80, line=80))[1]
+    part = reduce.segment_values(piece(length=20, line=80))[1]
+    assert part == pytest.approx(whole / 4)
+    # a short line alone has less inductance per length than the long one it is part of
+    assert reduce.segment_values(piece(length=20))[1] < part
+
+
+def test_resistance_and_weight():
+    resistance, _, weight = reduce.segment_values(piece(metal="TopMetal1", length=60, width=1.5, share=0.5))
     assert resistance == pytest.approx(0.018 * 40)
-    assert share == pytest.approx(1 / 6)
-    _, _, share = reduce.segment_values({"net": "outp", "metal": "TopMetal2", "length": 10, "width": 2,
-                                         "loads": "end", "branches": 1})
-    assert share == 1.0
+    assert weight == pytest.approx(0.25)
+
+
+def test_uniform_line_in_pieces_counts_a_third():
+    # eight equal loads along a line fed at one end: the sum of (share squared) tends to a third
+    pieces = [piece(length=10, line=80, share=(8 - k) / 8) for k in range(8)]
+    total = sum(r * w for r, _, w in map(reduce.segment_values, pieces))
+    whole = reduce.segment_values(piece(length=80))[0]
+    assert total == pytest.approx(whole * sum(((8 - k) / 8) ** 2 for k in range(8)) / 8)
+    assert whole / 3 < total < whole / 2
 
 
 def test_buses_put_loads_behind_their_resistance():
@@ -103,27 +124,29 @@ def test_buses_put_loads_behind_their_resistance():
     found = devices(text)
     assert found["X1"].split()[1:5] == ["outp_bus", "ip_bus", "e", "gnd"]
     assert "Cw0 outp_bus gnd 20f" in lines and "Cw1 ip_bus outp_bus 1f" in lines and "Cw2 e gnd 3f" in lines
-    # outp: the feed whole, and a sixth of each of two 60 um branches
+    # outp: the feed whole, then two pieces carrying both loads and one
     outp = [line for line in lines if line.startswith("rbus_outp")][0].split()
     assert outp[1:3] == ["outp", "outp_bus"]
-    assert float(outp[3]) == pytest.approx(0.011 * 5 + 0.018 * 40 / 6, rel=1e-3)
+    assert float(outp[3]) == pytest.approx(0.011 * 5 + 0.018 * 20 + 0.018 * 20 / 4, rel=1e-3)
     ip = [line for line in lines if line.startswith("rbus_ip")][0].split()
-    assert float(ip[3]) == pytest.approx(0.088 * 30 / 3, rel=1e-3)
+    assert float(ip[3]) == pytest.approx(0.088 * 30, rel=1e-3)
     assert lines.index(" ".join(outp)) < lines.index(".ends core")
     assert lines[1].split()[2:] == ["outp", "ip", "e", "gnd"]
     summary = [line for line in report if line.startswith("bus outp")][0]
     assert "extracted C 21.00 fF" in summary
-    assert len([line for line in report if line.startswith("segment")]) == 3
+    assert len([line for line in report if line.startswith("segment")]) == 4
 
 
 @pytest.mark.parametrize("segment, message", [
-    ({"net": "outp", "metal": "Metal9", "length": 10, "width": 1, "loads": "end", "branches": 1}, "sheet"),
-    ({"net": "outp", "metal": "Metal3", "length": -10, "width": 1, "loads": "end", "branches": 1}, "impossible"),
-    ({"net": "outp", "metal": "Metal3", "length": 10, "width": 1, "loads": "end", "branches": 1, "pitch": 0.5},
-     "impossible"),
-    ({"net": "outp", "metal": "Metal3", "length": 10, "width": 1, "loads": "middle", "branches": 1}, "loads"),
-    ({"net": "outp", "metal": "Metal3", "width": 1, "loads": "end", "branches": 1}, "length"),
-    ({"net": "vb", "metal": "Metal3", "length": 10, "width": 1, "loads": "end", "branches": 1}, "no port"),
+    (piece(metal="Metal9"), "sheet"),
+    (piece(length=-10), "impossible"),
+    (piece(length=100, line=50), "impossible"),
+    (piece(pitch=0.5), "impossible"),
+    (piece(share=0), "impossible"),
+    (piece(share=1.5), "impossible"),
+    (piece(share="half"), "share"),
+    ({"net": "ip", "metal": "Metal3", "width": 1, "share": 1}, "length"),
+    (piece(net="vb"), "no port"),
 ])
 def test_garbled_segments_fail(segment, message):
     with pytest.raises(reduce.NetlistError, match=message):
