@@ -81,9 +81,12 @@ build/extracted/vmcore_sim.spice: build/gds/vmcore.gds cells/vmcore.sp cells/vmd
 	signoff extract -D core_netlist= signoff/vmcore.toml vmcore
 	$(PYTHON) layout/reduce.py --hbt selft=0 --buses build/gds/vmcore.buses.json build/extracted/vmcore.spice $@
 
+# The kit's PCell library writes a module of a fixed name into the temporary folder
+# and deletes it, so two drawings at once (signoff builds its faults in parallel)
+# collide: each build gets a temporary folder of its own.
 build/gds/vmcore.gds: layout/vmcore.py
-	mkdir -p build/gds
-	PYTHONPYCACHEPREFIX=build/pycache $${PYTHON_EXE:-$(PYTHON)} layout/vmcore.py --out build/gds/vmcore.gds
+	mkdir -p build/gds build/tmp
+	TMPDIR=$(CURDIR)/build/tmp PYTHONPYCACHEPREFIX=build/pycache $${PYTHON_EXE:-$(PYTHON)} layout/vmcore.py --out build/gds/vmcore.gds
 
 # mean gain of the whole circuit at 94 GHz with the schematic core and with the drawn one, nominal
 core-gain: corner all
