@@ -270,8 +270,7 @@ def hbt_axis(canvas, devices, axis):
             record.append({"net": net, "part": "trunk", "metal": "Metal5", "length": round(abs(end - middle), 3),
                            "width": TRUNK_WIDTH, "share": share, "pitch": TRUNK_PITCH})
             pitch = abs(BASE_SETS[number][0] - BASE_SETS[number][1])
-            for piece in pieces(net, "bus", "Metal3", BASE_WIDTH, trunk_x, loads[(side, number)], total, pitch):
-                record.append(piece)
+            record += pieces(net, "bus", "Metal3", BASE_WIDTH, trunk_x, loads[(side, number)], total, pitch)
     return {"strap_x": strap_x, "strap_top": strap_top, "outer": outer, "inner": inner,
             "columns": columns, "record": record}
 
