@@ -1,18 +1,29 @@
 * Cupel top level: LNA, balun, I/Q network, vector modulator, detector and control interface
 .subckt cupel rfin outp outn detp detn iref i_mag2 i_mag1 i_mag0 i_neg q_mag2 q_mag1 q_mag0 q_neg
-+ refsel1 refsel0 det_en vcc vddd gnd
++ refsel1 refsel0 det_en vcc vddd gnd lout=40p
 
 * signal path
 xlna rfin lna_out ib_lna vcc gnd lna
 xbalun lna_out vcc_bal bal_p bal_n vb balun
 xiqgen bal_p bal_n ip in qp qn gnd iqgen
-xvm ip in qp qn outp outn vb iref ib_lna ib_det
+xvm core_ip core_in core_qp core_qn core_outp core_outn vb iref ib_lna ib_det
 + i_mag2_h i_mag1_h i_mag0_h i_neg_h q_mag2_h q_mag1_h q_mag0_h q_neg_h
 + i_mag2_hb i_mag1_hb i_mag0_hb i_neg_hb q_mag2_hb q_mag1_hb q_mag0_hb q_neg_hb vcc gnd vmcore
 
-* output coils feed vcc to the quad collectors and tune out their capacitance
-xoutp outp vcc coil l=60p
-xoutn outn vcc coil l=60p
+* The core's bus inductance, weighted by where its loads sit, as `make core-netlist`
+* estimates it from the drawing. A drawn cell's netlist may hold only kit devices,
+* R and C, so it stands at the core's pins here.
+lbus_outp core_outp outp 13.4p
+lbus_outn core_outn outn 22.3p
+lbus_ip core_ip ip 3.84p
+lbus_in core_in in 2.66p
+lbus_qp core_qp qp 3.84p
+lbus_qn core_qn qn 2.66p
+
+* Output coils feed vcc to the quad collectors and tune out their capacitance. 40 pH
+* tunes the drawn core's outputs with the detector and wiring, about 70 fF a side.
+xoutp outp vcc coil l={lout}
+xoutn outn vcc coil l={lout}
 
 * Local decoupling at the supply end of every RF load. The balun primary, which is
 * the second LNA stage's load, takes its own feed like the first stage inside the
