@@ -647,3 +647,35 @@ None meets the rows within the chain's gain and noise budget, so the product
 keeps the two-section RC polyphase, whose quadrature rests on its RC products
 alone but whose magnitude is not flat. The second attempt is kept as
 ``cells/iqgen_allpass.sp``, which no bench uses.
+
+Compact core
+------------
+
+The first drawing put its two axes at either end of a core 198 um wide with
+one output bus across it, 65 fF on each output, and cost about 6 dB of mean
+gain. The first redraw, with both quads side by side under TopMetal1 output
+buses and 1 um base buses 1 um apart, still cost 4.02 dB at typical and 4.21 dB
+at slow_hot against the schematic core (states, nominal): the TopMetal1 buses
+gave more capacitance in the extraction (25 and 27 fF) than narrow Metal3
+(21 and 22 fF), and the close base buses put 7.5 fF between ip and in.
+Stripping the wiring capacitance from the netlist showed that the outputs
+cost about 2.5 dB and the bases about 1 dB. The second redraw has each axis as
+a 3 by 8 array fed at its centre by Metal5 trunks, base buses 0.3 um wide and
+3.2 um apart, tapered Metal3 outputs with a TopMetal2 feed and collectors
+brought up on Metal1 first, and one interleaved DAC array. It has 19 fF on
+each output and 17 to 18 fF on each tap, and costs 3.35 dB at typical and
+3.48 dB at slow_hot against the schematic core, both with 40 pH output coils
+(17.97 against 14.62 dB and 9.78 against 6.30 dB). The devices and their
+collector risers alone put about 9.7 fF on each output, mostly inside the
+kit's npn PCell, so the 2 dB that the plan asked for was not reached by
+layout. Retuning the output coils from 60 to 40 pH for the drawn core's
+outputs raised the mean gain by 1.5 dB at typical and 1.3 dB at slow_hot.
+
+Two tool limits shaped the extraction step. signoff takes only kit devices,
+resistors and capacitors in a drawn cell's netlist, so the buses' resistance
+is added inside the core and their estimated inductance stands at the core's
+pins in the top level. Two fault builds of the drawing at once collided on a
+fixed-name module that the kit's PCell library writes to the temporary
+folder, so each build gets a folder of its own. Arrays of 4 by 4 vias broke
+the kit's spacing rules for large via arrays (V3.b1, V4.b1), and 6 by 3
+arrays pass.

@@ -68,22 +68,22 @@ module cupel_ctrl (
   // code table
   always_comb begin
     case (table_state)
-      4'd0:  {i_code, q_code} = {4'sd7, 4'sd1};
-      4'd1:  {i_code, q_code} = {4'sd5, 4'sd4};
-      4'd2:  {i_code, q_code} = {4'sd3, 4'sd6};
-      4'd3:  {i_code, q_code} = {4'sd1, 4'sd7};
-      4'd4:  {i_code, q_code} = {-4'sd1, 4'sd7};
-      4'd5:  {i_code, q_code} = {-4'sd4, 4'sd5};
-      4'd6:  {i_code, q_code} = {-4'sd6, 4'sd3};
-      4'd7:  {i_code, q_code} = {-4'sd7, 4'sd1};
-      4'd8:  {i_code, q_code} = {-4'sd7, -4'sd1};
-      4'd9:  {i_code, q_code} = {-4'sd5, -4'sd4};
-      4'd10: {i_code, q_code} = {-4'sd3, -4'sd6};
-      4'd11: {i_code, q_code} = {-4'sd1, -4'sd7};
-      4'd12: {i_code, q_code} = {4'sd1, -4'sd7};
-      4'd13: {i_code, q_code} = {4'sd4, -4'sd5};
-      4'd14: {i_code, q_code} = {4'sd6, -4'sd3};
-      4'd15: {i_code, q_code} = {4'sd7, -4'sd1};
+      4'd0:  {i_code, q_code} = {4'sd7, 4'sd0};
+      4'd1:  {i_code, q_code} = {4'sd7, 4'sd2};
+      4'd2:  {i_code, q_code} = {4'sd4, 4'sd4};
+      4'd3:  {i_code, q_code} = {4'sd2, 4'sd6};
+      4'd4:  {i_code, q_code} = {4'sd0, 4'sd7};
+      4'd5:  {i_code, q_code} = {-4'sd2, 4'sd7};
+      4'd6:  {i_code, q_code} = {-4'sd4, 4'sd4};
+      4'd7:  {i_code, q_code} = {-4'sd6, 4'sd2};
+      4'd8:  {i_code, q_code} = {-4'sd7, 4'sd0};
+      4'd9:  {i_code, q_code} = {-4'sd7, -4'sd2};
+      4'd10: {i_code, q_code} = {-4'sd4, -4'sd4};
+      4'd11: {i_code, q_code} = {-4'sd2, -4'sd6};
+      4'd12: {i_code, q_code} = {4'sd0, -4'sd7};
+      4'd13: {i_code, q_code} = {4'sd2, -4'sd7};
+      4'd14: {i_code, q_code} = {4'sd4, -4'sd4};
+      4'd15: {i_code, q_code} = {4'sd7, -4'sd2};
       default: {i_code, q_code} = {4'sd0, 4'sd0};
     endcase
   end

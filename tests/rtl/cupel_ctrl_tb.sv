@@ -20,8 +20,8 @@ module cupel_ctrl_tb;
   int seed = 7;
 
   // expected code table, typed apart from the RTL's
-  int i_table[16] = '{7, 5, 3, 1, -1, -4, -6, -7, -7, -5, -3, -1, 1, 4, 6, 7};
-  int q_table[16] = '{1, 4, 6, 7, 7, 5, 3, 1, -1, -4, -6, -7, -7, -5, -3, -1};
+  int i_table[16] = '{7, 7, 4, 2, 0, -2, -4, -6, -7, -7, -4, -2, 0, 2, 4, 7};
+  int q_table[16] = '{0, 2, 4, 6, 7, 7, 4, 2, 0, -2, -4, -6, -7, -7, -4, -2};
 
   cupel_ctrl dut (.*);
 
