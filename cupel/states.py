@@ -103,6 +103,8 @@ def centre_table(states):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--typical-nominal", type=float, metavar="DB",
+                        help="mean gain of the typical nominal run, to print this run's mean gain above it")
     parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
@@ -110,6 +112,8 @@ def main(argv=None):
         result = figures(states_loaded)
     except DataError as error:
         sys.exit(f"states: {error}")
+    if args.typical_nominal is not None:
+        result["mean_gain_over_typical_db"] = result["mean_gain_db"] - args.typical_nominal
     for name, value in result.items():
         print_figure(name, value)
     for line in centre_table(states_loaded):

@@ -119,3 +119,14 @@ def test_non_finite_sweep_in_memory_is_refused():
     sweep[4][3] = (93e9, 1 + 0j, complex(math.inf, 0))
     with pytest.raises(DataError):
         states.figures(sweep)
+
+
+def test_mean_gain_above_the_typical_nominal(tmp_path, capsys):
+    write_states(tmp_path, band(ideal(amplitude=2.0), ideal(amplitude=0.5)))
+    states.main(["--typical-nominal", "4.0", str(tmp_path)])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["mean_gain_over_typical_db"]) == pytest.approx(20 * math.log10(2.0) - 4.0, abs=1e-4)
+    states.main(["--typical-nominal", "8.0", str(tmp_path)])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["mean_gain_over_typical_db"]) == pytest.approx(20 * math.log10(2.0) - 8.0, abs=1e-4)
+    assert float(lines["mean_gain_over_typical_db"]) < 0
