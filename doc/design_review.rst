@@ -257,3 +257,142 @@ simulated in that review.
        taps, and the iqgen bench runs with and without the reference cells'
        load.
      - ``iq_quadrature`` and ``iq_balance`` rows. Exists.
+
+Review of the first sign-off
+----------------------------
+
+The first signed-off circuit was read as netlists, benches and waveforms: a
+clean-clone CI run, its test-mode transients at slow_hot and typical, a
+stability bench with a supply route added, a ``.noise`` run of the detector in
+test mode, synthetic readings through the recovery, and the README's commands
+on a clean clone. A second reading covered the revised plan (DR30 to DR34).
+DR23, DR24, DR26, DR30 and DR32 concern the test mode and are taken up with
+its rework; their runs do not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR21
+     - No block had decoupling and every bench fed vcc from an ideal source.
+       With 50 pH and 0.3 ohm between the source and vcc, mu was -0.13 at
+       80 GHz at fast_cold.
+     - serious
+     - A ``decap`` cell (two 30 um ``cap_rfcmim`` plates on full-width feeds
+       and a damped bank of 20 ohm and a 60 um MIM) at the stage-1 coil, the
+       balun primary's feed, the output coils' common point and the core's
+       vcc pin, and 3.3 ohm of rppd in each LNA stage's feed. Every bench
+       feeds vcc and vddd through 100 pH and 0.3 ohm (``benches/route.inc``).
+     - ``stability`` sweeps the route from 0 to 1 nH and, with the route at
+       100 pH, 0 to 40 pH between each LNA load's supply end and its
+       decoupling. Project row ``lna_mu_supply`` (least mu over both sweeps,
+       at least 1.15, every corner). Exists.
+   * - DR22
+     - Self-heating was off on every HBT, and the cells said the kit leaves it
+       off below 1 mW, which is wrong.
+     - serious
+     - Every bench takes the static electrothermal point (``selft=0``,
+       dtemp from each device's dissipation, to 0.2 K). Comments and design
+       failures corrected.
+     - Every bench prints its method and ``thermal_rise_max_k``; every row is
+       judged with it. ``make selft`` runs the transient benches with
+       ``selft=1`` on every HBT as a record. Exists.
+   * - DR23
+     - The test mode works only without noise: a state reads 70 uV on a
+       -98 mV offset with 155 nV/sqrt(Hz) of detector noise.
+     - serious
+     - Larger reference and squarer gain, a noise estimate from ``.noise``
+       and the averaging time per reading.
+     - Not built yet; on the pending list with the test mode's rework.
+   * - DR24
+     - The test-mode row is judged against AC phases with det_en high, and
+       the recovery fits a load step that costs 1.1 to 1.3 degrees against
+       atan2 alone.
+     - serious
+     - Constant tap loading, no fit, det_en-low AC phases.
+     - Not built yet; on the pending list with the test mode's rework.
+   * - DR25
+     - The drawn core cost about 6 dB of gain, with 65 fF on each output.
+     - serious
+     - The core was redrawn compact (design failure "Compact core"), 19 fF on
+       each output, and the output coils retuned to 40 pH. It still costs
+       3.35 dB at typical against the schematic core, against the 2 dB asked.
+     - ``make core-gain``; ``make core-netlist`` prints the extracted output
+       and tap capacitance and the bus segments. The 2 dB is on the pending
+       list (``vmcore_gain_cost``).
+   * - DR26
+     - The DAC units, the LNA mirror and the detector mirror share one gate
+       line of about 3 ns, which a code change kicks.
+     - minor
+     - Separate, decoupled bias lines.
+     - Not built yet; on the pending list with the test mode's rework.
+   * - DR27
+     - Each fast level shifter fed about 110 uA from vcc into vddd at fast
+       process, 85 C, vcc 2.625 V and vddd 1.08 V.
+     - minor
+     - Each cascode stands on its own pull-down (9 PSP devices a shifter).
+     - ``levelshift`` prints ``ls_vddd_backfeed_ua`` (current into the vddd
+       source with the input low); crossing ``fast_hot_high_vcc_low_vddd``
+       in ``corners/crossed.toml``. Exists.
+   * - DR28
+     - The specification names an all-pass I/Q generator and the product's
+       network is a polyphase.
+     - minor
+     - Three RC lattice all-pass networks were tried (design failure
+       "All-pass I/Q generator"). None meets the iq rows within the gain and
+       noise budget, so the polyphase stays, rebuilt at 25 and 30 ohm to hold
+       the iq rows at three code pairs.
+     - ``iq_quadrature`` and ``iq_balance`` at three code pairs with and
+       without the reference load; ``iqgen_allpass`` on the pending list.
+   * - DR29
+     - ``make states`` stopped with "SIGNOFF_TEMP is not set" on a clean
+       clone.
+     - minor
+     - The noise printout takes the corner's temperature from the limits
+       file.
+     - Each README command run on a clean clone before submitting. Exists.
+   * - DR30
+     - Splitting an off reference tail between pairs A and B changes each
+       tap's load by 1 to 3.5 fF between settings.
+     - serious
+     - Every setting puts the same device currents on each tap, and a row on
+       the output load step.
+     - Not built yet; on the pending list with the test mode's rework.
+   * - DR31
+     - ``selft=1`` on some devices in a transient brings back the operating
+       point failures, and ngspice shares ``selft`` between instances.
+     - serious
+     - The static electrothermal point in every bench, transients included;
+       the quads' thermal tail printed.
+     - ``testmode`` and ``function`` print ``quad_thermal_tail_k``;
+       ``make selft`` and ``make testmode-warming`` are the records with
+       ``selft=1`` on every HBT. Exists.
+   * - DR32
+     - The noise arithmetic was low and flicker was missing.
+     - serious
+     - Seeded noise of the detector's spectrum through the recovery.
+     - Not built yet; on the pending list with the test mode's rework.
+   * - DR33
+     - ``cap_cmim`` is a bare capacitor, so an outer sweep misses the plates'
+       feed inductance, and the core's base buses carry resistance and
+       inductance that no row saw.
+     - serious
+     - Decoupling as ``cap_rfcmim``; the second stability sweep at each
+       decoupling; base buses fed at the centre; the buses' R in the core's
+       netlist and their L at its pins in the top level.
+     - ``stability`` sweeps; ``make core-netlist`` prints the segments.
+       The core's own configuration sees no bus L (``vmcore_bus_inductance``
+       on the pending list, a limit of signoff). Exists.
+   * - DR34
+     - A per-state electrothermal point would nearly double the states and
+       noise runs and take CI over 200 CPU minutes.
+     - serious
+     - Each state's modulator dtemps are predicted from its codes and checked
+       against its own point, and the LNA's are iterated once.
+     - CPU minutes and wall clock of the clean-clone CI run, in the README.
+       Exists.
