@@ -14,6 +14,20 @@ add a known I or Q vector to the output, and an AC-coupled squarer on outp -
 outn reads the power. One SystemVerilog block decodes the state and sequences
 that test mode.
 
+The specification names a lumped quadrature all-pass I/Q generator. The
+product uses the two-section RC polyphase instead, because three RC lattice
+all-pass networks were built and none held the I/Q rows within the chain's
+gain and noise budget: the one that held them cost 7.5 dB of mean gain and
+gave a 13.35 dB noise figure at slow_hot (design failure "All-pass I/Q
+generator"). The all-pass generator stays on `signoff/pending` as a cell not
+built.
+
+Every RF load's supply end has its own decoupling, four `decap` cells of two
+30 um `cap_rfcmim` plates and a damped 60 um MIM bank each: 21,600 um2 of MIM
+in 12 capacitors. Every bench feeds vcc and vddd through 100 pH and 0.3 ohm
+of supply route (`benches/route.inc`), and every HBT is heated by its own
+dissipation (see "Self-heating" below).
+
 ```
  rfin --[LNA: CE-CB x2]--[balun]--[I/Q RC polyphase]--+--I--[I quad A, B + dump]--+--> outp/outn (100 ohm)
   50 ohm                                              +--Q--[Q quad A, B + dump]--+      |
@@ -118,12 +132,16 @@ make check               # unit and logic tests, then signoff run on each config
 slow_cold, fast_cold, or slow and fast for both of a kind). `make function`
 runs the whole-circuit transient, `make crossed` the block benches at the
 crossed corners of `doc/corners.rst`, `make core-netlist` extracts the drawn
-core and merges its parallel units for simulation, and `make tables` makes
-the fT and gm/ID tables that the devices were sized from. `make model-drive`
-and `make model-testmode` run the model's records that are too long for CI
-(the 16 states against input power, and the 16-state test mode at every
-corner), `make testmode-warming` runs the test mode from a cold start with the
-reference cells' self-heating on, and `make datasheet` regenerates the
+core, merges its parallel units and adds its bus segments for simulation,
+`make core-gain` compares the mean gain with the drawn and the schematic
+core, and `make tables` makes the fT and gm/ID tables that the devices were
+sized from. `make codemap` runs the whole circuit at every pair of signed
+codes and prints the code table chosen from that map. `make model-drive` and
+`make model-testmode` run the model's records that are too long for CI (the
+16 states against input power, and the 16-state test mode at every corner).
+`make selft` runs the function, test-mode and drive benches with the kit's
+own self-heating (`selft=1`) on every HBT, and `make testmode-warming` the
+test mode the same way from a cold start. `make datasheet` regenerates the
 datasheet's tables and plots from the last `make check`. `.ci/run` installs
 what the tests need and runs `make check`.
 
@@ -135,11 +153,11 @@ what the tests need and runs `make check`.
 | `benches/` | ngspice testbenches, the co-simulation block and the generated code table |
 | `rtl/` | `cupel_ctrl`, the state decoder and test-mode sequencer |
 | `cupel/` | measurements (rms errors, noise figure, phase recovery, P1dB) run as post scripts |
-| `layout/` | the KLayout script that draws `vmcore`, and the merge of its extracted units |
+| `layout/` | the KLayout script that draws `vmcore`, and the merge of its extracted units with its bus segments |
 | `model/` | the Verilog-A model of the receive channel |
 | `flow/` | the OpenROAD flow script, configuration and constraints for `cupel_ctrl` |
 | `corners/` | the crossed-corner configuration, run outside CI |
-| `tables/` | fT and gm/ID table decks |
+| `tables/` | fT and gm/ID table decks, and the code-map and `selft=1` configurations, run outside CI |
 | `tests/` | pytest and Icarus tests, their cases and the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet and its generator, design review, design failures, crossed corners and plots |
@@ -150,13 +168,13 @@ what the tests need and runs `make check`.
 |---|---|---|
 | `states` | one instance stepped through the 16 states, AC from 90 to 100 GHz in 1 GHz steps | `rms_phase_deg`, `rms_gain_db`, `mean_gain_db`, `s11_db` |
 | `noise` | .noise at 94 GHz for each state, 290 K source, noiseless load | `nf_db` and each block's share |
-| `function` | 34.5 ns transient of the whole circuit with the control logic in Icarus stepping all 16 states | `states_ok`, `power_mw` |
-| `testmode` | three 16.6 ns transients (reference off, I, Q) at -42 dBm with the sequencer in quadrants mode, then one run of AC points of the same four states and of the zero code with each reference | `phase_rms_deg`, `zero_drift_pct`, `feedthrough_pct` |
+| `function` | a held-logic run for the operating point's self-heating, then a 34.5 ns transient of the whole circuit with the control logic in Icarus stepping all 16 states (a command, `cupel/function_bench.py`) | `states_ok`, `power_mw`, `quad_thermal_tail_k` |
+| `testmode` | for each reference setting (off, I, Q) a held-logic run for the operating point's self-heating and a 16.6 ns transient at -42 dBm with the sequencer in quadrants mode, then one run of AC points of the same four states and of the zero code with each reference | `phase_rms_deg`, `zero_drift_pct`, `feedthrough_pct`, `quad_thermal_tail_k` |
 | `drive` | eight input levels, each its own 3 ns transient, and one level again at 6 ns | `p1db_dbm`, `length_check_db` |
-| `stability` | LNA two-port from 1 to 300 GHz, and the interstage reflection product | `mu_min`, `interstage_encirclements` |
+| `stability` | LNA two-port from 1 to 300 GHz with its decoupling and the balun's centre tap on the core's bias network; the supply route swept from 0 to 1 nH, then 0 to 40 pH between each LNA load's supply end and its decoupling; the interstage reflection product | `mu_min`, `mu_supply_min`, `interstage_encirclements` |
 | `dc` | operating points with the detector off and on for each reference | `vce_max_v`, `vbe_reverse_max_v`, `vm_vcb_min_v` |
 | `detector` | the detector block: reference against feedthrough, tap loads, filter, square law at 18 mV, common-mode error, settling | `cm_error_pct`, `square_law_error_pct`, `filter_tau_ps`, `settle_ps` |
-| `gtable`, `iqgen`, `levelshift`, `lna` | block benches that project rows use | code-table ratios, quadrature, shifter delay, LNA match |
+| `gtable`, `iqgen`, `levelshift`, `lna` | block benches that project rows use | code-table ratios, quadrature at three code pairs, shifter delay and vddd back-feed, LNA match and its hot-transit-time bound |
 | `core` | the drawn core alone, extracted, 16 states (`signoff/vmcore.toml`) | `rms_phase_deg` |
 | `ctrl` | the logic's outputs through the kit inverters, for design work | printed by `signoff sim` |
 | `logic` | Icarus self-checking bench and reset test of `cupel_ctrl` | `failures`, `reset_unknowns` |
@@ -174,8 +192,25 @@ the AC points in one more run with the logic's instance held in reset.
 Every deck runs with a 10 nS shunt on each node and dynamic gmin steps of 2,
 and with ngspice's transient operating-point fallback switched off, so an
 operating point that the stepping cannot find fails the run instead of
-handing over a wrong one. Self-heating is off on every HBT; the design failure
-"Operating point of the whole circuit" gives why and what it moves.
+handing over a wrong one.
+
+## Self-heating
+
+Every npn13G2 keeps `selft=0`, because ngspice shares `selft` between the
+instances of a netlist, and every bench heats each HBT by its own `dtemp`
+instead. `cupel/thermal.py` reads the expanded netlist and writes a script that
+alternates an operating point with each device's dissipation times its thermal
+resistance (the kit's 3.26 K/mW at Nx=4 and 11.35 K/mW at Nx=1, over its area
+draw) until no dtemp moves by more than 0.2 K. In the state loops each state's
+modulator dtemps are predicted from its codes and checked against its own
+point, and the LNA's carry over from the state before, so a state usually
+takes one operating point. A transient takes the point of its operating
+point, found in a run of its own with the logic held in reset, and prints how
+much of a code change's heating is still to come at the reading window
+(`quad_thermal_tail_k`). Each bench prints `thermal_rise_max_k`, the hottest
+device's rise. The kit ties the transit time to the circuit temperature, not
+to dtemp, so the LNA bench repeats its gain and noise figure with the whole
+bench raised by that rise, as a bound (`gain_hot_loss_db`, `nf_hot_rise_db`).
 
 ## The drawn core
 
