@@ -1,6 +1,7 @@
 # Vector-modulator core layout from the kit's PCells, written to build/gds/vmcore.gds
 import argparse
 import json
+import math
 import os
 import sys
 
@@ -39,10 +40,29 @@ HBT_ROWS = [
 COLLECTOR = {"ap": "outp", "an": "outn", "bp": "outn", "bn": "outp", "dp": "vcc", "dn": "vcc"}
 BASE_OFFSET = {"p": -0.7, "n": 0.7, "d": -0.7}
 
-# heights in a row's own frame: emitter buses, output bus and vcc bus
-EMITTER_Y = {"a": -1.0, "b": -2.4, "d": 0.0}
+# heights in a row's own frame: emitter vias, output bus and vcc bus
+EMITTER_Y = {"a": -0.7, "b": -2.16, "d": 0.0}
 RISER_Y = 2.0
 VCC_Y = 4.8
+
+# Tail current wiring, drawn to the kit's DC limits at 105 C: 2 mA/um on Metal2 to
+# Metal5 and 0.4 mA a cut on Via1 to Via4. A pair took 5.9 mA at slow_hot (85 C) at
+# full code in an op run, so every piece on the tail path is drawn for 6 mA (3 um of
+# metal, 15 cuts), the emitter buses and bit nodes for their own share of it.
+TAIL_MA = 6.0
+VIA_MA = 0.4
+STRAP_WIDTH = 3.0
+STRAP_GAP = 0.6
+TRACK_WIDTH = 3.0
+TRACK_PITCH = 3.6
+
+# Each emitter bus keeps one edge and tapers with the devices beyond each point; the
+# dump bus grows over its vcc collectors. The a bus is widest before its first device,
+# where it is moved up to clear the b bus, and stays further from the outputs inside.
+# group: fixed edge, direction of growth
+EMITTER_EDGE = {"a": (-0.3, -1), "b": (-1.76, -1), "d": (-0.4, 1)}
+FIRST_EDGE = {"a": 0.0}
+EMITTER_MIN_WIDTH = 0.8
 
 # base bus pairs (p, n) in the core's frame: one between the quad rows, one over the dump row
 BASE_SETS = [(-3.6, -6.8), (-15.6, -18.4)]
@@ -68,6 +88,7 @@ DAC_COLUMNS = 70
 DAC_ROWS = 4
 DAC_COUNTS = {"n2": 86, "n1": 36, "n0": 18}
 DAC_BUSES = ["i_n2", "q_n2", "i_n1", "q_n1", "i_n0", "q_n0"]
+BIT_MA = {net: TAIL_MA * count / sum(DAC_COUNTS.values()) for net, count in DAC_COUNTS.items()}
 BIAS_UNIT_W = 6.3
 BIAS_ROW = ["vbias"] * 3 + ["ib_lna", "iref", "ib_det"] + ["vbias"] * 6 + ["ib_det", "iref", "ib_lna"] + ["vbias"] * 3
 EDGE_DUMMIES = 2
@@ -85,9 +106,25 @@ SWITCHES = [
     ("s0", 22.5, 2, "sig", "n0", "mag0"),
 ]
 SWITCH_GAP = 2.2
+STRIP_WIDTH = 0.4
 GATE_TRACKS = ["negb", "neg", "mag2b", "mag2", "mag1b", "mag1", "mag0b", "mag0"]
 TOP_TRACKS = ["ea", "eb", "ed", "sig"]
 BOTTOM_TRACKS = ["sig", "n2", "n1", "n0"]
+
+
+def rated_width(ma, least=0.6):
+    """Metal2 to Metal5 width for a DC current, rounded up to 0.05 um."""
+    return max(least, math.ceil(ma / METAL_MA_PER_UM / 0.05 - 1e-9) * 0.05)
+
+
+def rated_columns(ma, rows):
+    """Cut columns of an array of `rows` rows for a DC current."""
+    return max(1, math.ceil(ma / VIA_MA / rows - 1e-9))
+
+
+def rows_in(height):
+    """Most cut rows (3 at most, for the plain cut space) that fit a metal this high."""
+    return max(1, min(3, int((height - 2 * ENCLOSURE + CUT_PITCH - CUT) / CUT_PITCH + 1e-9)))
 
 
 class Canvas:
@@ -216,7 +253,10 @@ def hbt_axis(canvas, devices, axis):
     Returns the strap positions and the geometry that the bus record needs."""
     columns = hbt_columns()
     outer = columns[0] - 3.35
-    strap_x = {"a": outer - 5.4, "b": outer - 3.4, "d": outer - 1.4}
+    strap_pitch = STRAP_WIDTH + STRAP_GAP
+    first = outer - STRAP_GAP - STRAP_WIDTH / 2
+    strap_x = {"a": first - 2 * strap_pitch, "b": first - strap_pitch, "d": first}
+    device_ma = TAIL_MA / 8
     inner = columns[-1]
     base_nets = {"p": axis + "p", "n": axis + "n"}
 
@@ -233,10 +273,21 @@ def hbt_axis(canvas, devices, axis):
 
         # emitter buses out to their straps
         for group in used:
-            y = EMITTER_Y[group]
-            local.box("Metal4", strap_x[group] - 0.4, y - 0.4, inner + 0.5, y + 0.4)
-            local.cuts("Via4", strap_x[group], y, 1, 2)
-            groups_y.setdefault(group, []).append(centre + sign * y)
+            xs = [x for x, kind in zip(columns, pattern) if kind[0] == group]
+            edge, grow = EMITTER_EDGE[group]
+            start = strap_x[group] - STRAP_WIDTH / 2
+            for index, x in enumerate(xs):
+                width = rated_width(device_ma * (len(xs) - index), EMITTER_MIN_WIDTH)
+                end = x + 0.5 if index == len(xs) - 1 else x
+                fixed = FIRST_EDGE.get(group, edge) if index == 0 else edge
+                local.box("Metal4", start, fixed, end, fixed + grow * width)
+                start = x
+            edge = FIRST_EDGE.get(group, edge)
+            width = rated_width(device_ma * len(xs), EMITTER_MIN_WIDTH)
+            rows = rows_in(width)
+            local.cuts("Via4", strap_x[group], edge + grow * width / 2,
+                       rated_columns(device_ma * len(xs), rows), rows)
+            groups_y.setdefault(group, []).extend([centre + sign * edge, centre + sign * (edge + grow * width)])
 
     # straps down from the rows; their lower ends are set by the switch tracks
     strap_top = {group: max(ys) for group, ys in groups_y.items()}
@@ -346,9 +397,9 @@ def vcc_bus(canvas, columns):
 
 # MOS devices
 
-def switch(canvas, devices, x, y, width, ng, length=0.45):
-    """An nmosHV with its gate bar on Metal1 (tapped at the left), sources on a Metal1 bar
-    below and drains on a Metal2 bar above. Returns the tap points."""
+def switch(canvas, devices, x, y, width, ng, ma, length=0.45):
+    """An nmosHV with its gate bar on Metal1 (tapped at the left), sources on a Metal2 bar
+    below and drains on a Metal2 bar above, both drawn for `ma`. Returns the tap points."""
     device = devices.get("nmosHV", w="%.4gu" % width, l="%.4gu" % length, ng=ng)
     canvas.place(device, x, y)
     strips, gates, height = fingers(devices, device)
@@ -365,27 +416,31 @@ def switch(canvas, devices, x, y, width, ng, length=0.45):
     gate_tap = (x - 1.0, top + 0.32)
     canvas.cuts("Via1", gate_tap[0], gate_tap[1], 1, 1)
 
-    # sources down, drains up
+    # Every strip goes up to Metal2, because a strip of the kit's Metal1 carries 0.36 mA
+    # and an inner strip takes two fingers' current. Sources down, drains up.
+    bar = rated_width(ma / 2)
     for index, strip in enumerate(strips):
+        centre = strip.center().x
+        canvas.box("Metal1", centre - 0.105, y, centre + 0.105, top)
         if index % 2 == 0:
-            canvas.box("Metal1", strip.left, y - 0.45, strip.right, y)
+            canvas.box("Metal2", centre - STRIP_WIDTH / 2, y - 0.45, centre + STRIP_WIDTH / 2, top - 0.1)
         else:
-            centre = strip.center().x
-            canvas.box("Metal1", centre - 0.105, y, centre + 0.105, top)
-            canvas.box("Metal2", centre - 0.105, y + 0.15, centre + 0.105, top + 0.75)
-            via = y + 0.3
-            while via + CUT < top - 0.25:
-                canvas.box("Via1", centre - 0.095, via, centre + 0.095, via + CUT)
-                via += 0.8
+            canvas.box("Metal2", centre - STRIP_WIDTH / 2, y + 0.15, centre + STRIP_WIDTH / 2, top + 0.75)
+        via = y + 0.3
+        while via + CUT < top - 0.25:
+            canvas.box("Via1", centre - 0.095, via, centre + 0.095, via + CUT)
+            via += 0.8
     sources = strips[0::2]
     drains = strips[1::2]
-    canvas.box("Metal1", sources[0].left, y - 1.05, sources[-1].right, y - 0.45)
-    canvas.box("Metal2", drains[0].center().x - 0.105, top + 0.75, drains[-1].center().x + 0.105, top + 1.35)
-    mid = (sources[0].left + sources[-1].right) / 2
+    canvas.box("Metal2", sources[0].center().x - STRIP_WIDTH / 2, y - 0.45 - bar,
+               sources[-1].center().x + STRIP_WIDTH / 2, y - 0.45)
+    canvas.box("Metal2", drains[0].center().x - STRIP_WIDTH / 2, top + 0.75,
+               drains[-1].center().x + STRIP_WIDTH / 2, top + 0.75 + bar)
+    mid = (sources[0].center().x + sources[-1].center().x) / 2
     drain_mid = (drains[0].center().x + drains[-1].center().x) / 2
     return {
-        "gate": gate_tap, "source": (mid, y - 0.75), "drain": (drain_mid, top + 1.05),
-        "right": strips[-1].right, "top": top,
+        "gate": gate_tap, "source": (mid, y - 0.45 - bar / 2), "drain": (drain_mid, top + 0.75 + bar / 2),
+        "bar": bar, "right": strips[-1].right, "top": top,
     }
 
 
@@ -425,7 +480,7 @@ def unit_row(canvas, devices, y, nets, width, buses, bias=True, dummies=EDGE_DUM
         canvas.box("Metal1", -0.5, y + height + 0.19, right + 0.5, y + height + 0.45)
         for net, bus in bus_y.items():
             canvas.box("Metal3", -0.5, bus - 0.3, right + 0.5, bus + 0.3)
-    return {"gnd": y - 1.1, "bias": y + height + 0.32, "buses": bus_y, "right": right}
+    return {"gnd": y - 1.1, "bias": y + height + 0.32, "buses": bus_y, "right": right, "nets": row}
 
 
 def common_centroid(counts, columns, rows):
@@ -459,65 +514,89 @@ def switch_row_width(devices):
     return width
 
 
+def switch_ma(source):
+    """Largest DC current of a switch, from the net at its source."""
+    return TAIL_MA if source == "sig" else BIT_MA[source]
+
+
 def dac_axis(canvas, devices, axis, hbts, edge, top_y):
     """Gate and emitter tracks, the eight switches and the bottom tracks of one axis."""
     prefix = axis + "_"
     emitter = ("ea", "eb", "ed")
     gate_y = {net: top_y - 1.0 * k for k, net in enumerate(GATE_TRACKS)}
-    track_y = {net: top_y - 9.0 - 2.0 * k for k, net in enumerate(TOP_TRACKS)}
-    device_top = top_y - 9.0 - 2.0 * len(TOP_TRACKS) + 1.0
-    tallest = max(width / ng for _, width, ng, _, _, _ in SWITCHES)
-    device_y = device_top - tallest - 1.35
-    bottom_y = {net: device_y - 2.2 - 1.4 * k for k, net in enumerate(BOTTOM_TRACKS)}
+    track_y = {net: top_y - 9.0 - TRACK_PITCH * k for k, net in enumerate(TOP_TRACKS)}
+    track_bottom = track_y[TOP_TRACKS[-1]] - TRACK_WIDTH / 2
+    reach = max(width / ng + 0.75 + rated_width(switch_ma(source) / 2) for _, width, ng, _, source, _ in SWITCHES)
+    device_y = track_bottom - 0.6 - reach
+    bottom_width = {net: rated_width(switch_ma(net), 0.8) for net in BOTTOM_TRACKS}
+    bottom_y = {}
+    top = device_y - 1.8
+    for net in BOTTOM_TRACKS:
+        bottom_y[net] = top - bottom_width[net] / 2
+        top -= bottom_width[net] + 0.6
 
     x = edge + 2.5
     taps = []
     for _, width, ng, drain, source, gate in SWITCHES:
-        tap = switch(canvas, devices, x, device_y, width, ng)
-        tap.update(drain_net=drain, source_net=source, gate_net=gate)
+        tap = switch(canvas, devices, x, device_y, width, ng, switch_ma(source))
+        tap.update(drain_net=drain, source_net=source, gate_net=gate, ma=switch_ma(source))
         taps.append(tap)
         x = tap["right"] + SWITCH_GAP
     inner = x
     for tap in taps:
+        ma = tap["ma"]
         gx, gy = tap["gate"]
         canvas.box("Metal2", gx - 0.25, gy - 0.2, gx + 0.25, gate_y[tap["gate_net"]] + 0.25)
         canvas.cuts("Via2", gx, gate_y[tap["gate_net"]], 1, 1)
+
+        # drain bar up to its track
         dx, dy = tap["drain"]
-        canvas.cuts("Via2", dx, dy, 2, 1)
-        canvas.box("Metal3", dx - 0.35, dy - 0.2, dx + 0.35, track_y[tap["drain_net"]] + 0.3)
-        canvas.cuts("Via3", dx, track_y[tap["drain_net"]], 2, 1)
+        rows = rows_in(tap["bar"])
+        canvas.cuts("Via2", dx, dy, rated_columns(ma, rows), rows)
+        riser = rated_width(ma, 0.7)
+        y = track_y[tap["drain_net"]]
+        canvas.box("Metal3", dx - riser / 2, dy - tap["bar"] / 2, dx + riser / 2, y + 0.56)
+        canvas.cuts("Via3", dx, y, rated_columns(ma, 3), 3)
+
+        # source bar down to its track
         sx, sy = tap["source"]
-        canvas.cuts("Via1", sx, sy, 2, 1)
-        canvas.box("Metal2", sx - 0.35, sy + 0.2, sx + 0.35, bottom_y[tap["source_net"]] - 0.3)
-        canvas.cuts("Via2", sx, bottom_y[tap["source_net"]], 2, 1)
+        y = bottom_y[tap["source_net"]]
+        rows = rows_in(bottom_width[tap["source_net"]])
+        stub = rated_width(ma, 0.7)
+        canvas.box("Metal2", sx - stub / 2, sy, sx + stub / 2, y)
+        canvas.cuts("Via2", sx, y, rated_columns(ma, rows), rows)
 
     # tracks
     for net, y in gate_y.items():
         canvas.box("Metal3", edge, y - 0.25, inner, y + 0.25)
         canvas.label("Metal3", edge + 0.5, y, prefix + net)
     for net, y in track_y.items():
-        end = inner + 1.0 if net == "sig" else inner - 1.6
-        canvas.box("Metal4", edge + 1.0, y - 0.4, end, y + 0.4)
+        canvas.box("Metal4", edge + 1.0, y - TRACK_WIDTH / 2, inner - 1.6, y + TRACK_WIDTH / 2)
         if net in emitter:
-            canvas.cuts("Via4", hbts["strap_x"][net[1]], y, 1, 2)
+            canvas.cuts("Via4", hbts["strap_x"][net[1]], y, rated_columns(TAIL_MA, 3), 3)
     for net, y in bottom_y.items():
-        canvas.box("Metal3", edge + 2.0, y - 0.4, inner + 1.2, y + 0.4)
+        canvas.box("Metal3", edge + 2.0, y - bottom_width[net] / 2, inner + 1.2, y + bottom_width[net] / 2)
 
     # substrate tie under the switches, taken to gnd at the outer edge
     tie_y = device_y - 2.0
     canvas.place(devices.get("ptap1", w="%.4gu" % (inner - 1.0 - (edge + 0.3)), l="0.78u"), edge + 0.3, tie_y)
     canvas.cuts("Via1", edge + 0.6, tie_y + 0.39, 1, 1)
 
-    # sig on top and bottom joined beside the last switch
-    canvas.box("Metal4", inner + 0.2, bottom_y["sig"] - 0.4, inner + 1.0, track_y["sig"] + 0.4)
-    canvas.cuts("Via3", inner + 0.6, bottom_y["sig"], 1, 2)
+    # sig on top and bottom joined in the gap after the sign switches, which leaves
+    # the centre line free for the wide join
+    join_x = taps[1]["right"] + SWITCH_GAP / 2
+    canvas.box("Metal4", join_x - TRACK_WIDTH / 2, bottom_y["sig"] - bottom_width["sig"] / 2,
+               join_x + TRACK_WIDTH / 2, track_y["sig"])
+    rows = rows_in(bottom_width["sig"])
+    canvas.cuts("Via3", join_x, bottom_y["sig"], rated_columns(TAIL_MA, rows), rows)
 
     # emitter straps from the HBT rows down to their tracks
     for net in emitter:
         group = net[1]
         x = hbts["strap_x"][group]
-        canvas.box("Metal5", x - 0.4, track_y[net] - 0.5, x + 0.4, hbts["strap_top"][group] + 0.4)
-    return {"bottom_y": bottom_y, "tie": (edge + 0.6, tie_y + 0.39), "inner": inner}
+        canvas.box("Metal5", x - STRAP_WIDTH / 2, track_y[net] - TRACK_WIDTH / 2,
+                   x + STRAP_WIDTH / 2, hbts["strap_top"][group])
+    return {"bottom_y": bottom_y, "bottom_width": bottom_width, "tie": (edge + 0.6, tie_y + 0.39), "inner": inner}
 
 
 # DAC array, both axes
@@ -539,7 +618,13 @@ def dac_array(root, sides, devices, axes, y_top):
     # Both ends are drawn in the I side's frame; the Q side is its mirror image.
     end = x0
     gnd_x, bias_x = end - 1.3, end - 2.5
-    strap_x = {net: end - 3.7 - 1.2 * k for k, net in enumerate(DAC_COUNTS)}
+    strap_width = {net: rated_width(ma) for net, ma in BIT_MA.items()}
+    strap_x = {}
+    left = bias_x - 0.9
+    for net, width in strap_width.items():
+        strap_x[net] = left - width / 2
+        left -= width + 0.6
+    unit_ma = TAIL_MA / sum(DAC_COUNTS.values())
     for axis, canvas in sides.items():
         canvas.box("Metal2", gnd_x - 0.3, placed[-1]["gnd"] - 0.3, gnd_x + 0.3, placed[0]["gnd"] + 0.3)
         for row in placed:
@@ -551,13 +636,18 @@ def dac_array(root, sides, devices, axes, y_top):
             canvas.cuts("Via1", bias_x, row["bias"], 1, 1)
             for net, x in strap_x.items():
                 y = row["buses"][axis + "_" + net]
-                canvas.box("Metal3", x - 0.3, y - 0.3, end, y + 0.3)
-                canvas.cuts("Via3", x, y, 1, 1)
+                row_ma = unit_ma * row["nets"].count(axis + "_" + net)
+                assert row_ma <= METAL_MA_PER_UM * 0.6
+                canvas.box("Metal3", x - strap_width[net] / 2, y - 0.3, end, y + 0.3)
+                canvas.cuts("Via3", x, y, rated_columns(row_ma, 1), 1)
         bottom_y = axes[axis]["bottom_y"]
+        bottom_width = axes[axis]["bottom_width"]
         for net, x in strap_x.items():
             low = active[-1]["buses"][axis + "_" + net]
-            canvas.box("Metal4", x - 0.3, low - 0.3, x + 0.3, bottom_y[net] + 0.4)
-            canvas.cuts("Via3", x, bottom_y[net], 1, 2)
+            half = strap_width[net] / 2
+            canvas.box("Metal4", x - half, low - 0.3, x + half, bottom_y[net] + bottom_width[net] / 2)
+            rows = rows_in(bottom_width[net])
+            canvas.cuts("Via3", x, bottom_y[net], rated_columns(BIT_MA[net], rows), rows)
 
         # gnd out to the switch row's substrate tie along the upper dummy row
         tie_x, tie_y = axes[axis]["tie"]
@@ -657,7 +747,7 @@ def build(path, png=None):
 
     # switch rows under the arrays, their inner ends at the centre line
     width = switch_row_width(devices)
-    edge = min(-(CORE_GAP / 2 + width), hbts["i"]["strap_x"]["a"] - 2.0)
+    edge = min(-(CORE_GAP / 2 + width), hbts["i"]["strap_x"]["a"] - STRAP_WIDTH / 2 - 2.0)
     top_y = vcc_y - 2.8
     axes = {axis: dac_axis(canvas, devices, axis, hbts[axis], edge, top_y) for axis, canvas in sides.items()}
 
