@@ -13,7 +13,7 @@ import resource
 import subprocess
 import sys
 
-from cupel import recover, thermal
+from cupel import codetable, recover, thermal
 from cupel.data import DataError, print_figure, read_columns
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -82,7 +82,9 @@ shell PYTHONPATH={root} python3 -m cupel.thermal thermal_listing.txt thermal.ng{
 AC_CASE = """alterparam ref_setting = {setting}
 alterparam state = {state}
 reset
-""" + OPTRAN_OFF + """source thermal.ng
+""" + OPTRAN_OFF + """shell PYTHONPATH={root} python3 -m cupel.thermal thermal_listing.txt thermal_predict.ng --codes {codes}
+source thermal_predict.ng
+source thermal.ng
 let gain = v(outp) - v(outn)
 wrdata {output} gain
 """
@@ -143,7 +145,12 @@ def simulate(folder, name, text, runner=subprocess.run):
 
 def ac_deck(body, header, netlist, stdcells, runs):
     """One deck for the AC points, (name, reference setting, state) each, with the logic held in reset."""
-    cases = "".join(AC_CASE.format(setting=setting, state=state, output=f"{name}.dat")
+    try:
+        table = codetable.parse(codetable.RTL.read_text())
+    except codetable.TableError as error:
+        raise DataError(f"code table: {error}") from None
+    cases = "".join(AC_CASE.format(setting=setting, state=state, output=f"{name}.dat", root=ROOT,
+                                   codes="0 0" if state == ZERO_CODES else " ".join(map(str, table[state])))
                     for name, setting, state in runs)
     params = f".param ref_setting=0 ac_run=1 state={runs[0][2]} warm_up=0"
     setup = THERMAL_SETUP.format(root=ROOT, analysis=" --analysis")

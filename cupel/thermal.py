@@ -8,6 +8,7 @@ Called again after a reset, the script starts from the last point's dtemps.
 """
 
 import argparse
+import json
 import math
 import pathlib
 import re
@@ -305,6 +306,26 @@ def last_point(folder):
     return [[row[1] for row in read_columns(path, 2)] for path in files]
 
 
+def dump_devices(found):
+    """The devices as JSON, so that the predictions of a state loop need not read the listing again."""
+    return json.dumps([vars(device) for device in found])
+
+
+def load_devices(text):
+    try:
+        records = json.loads(text)
+        found = []
+        for record in records:
+            device = Device(record["name"], record["model"], record["area"], record["multiplier"], record["emitter"])
+            device.rth, device.tau, device.kit_rth = record["rth"], record["tau"], record["kit_rth"]
+            found.append(device)
+    except (ValueError, KeyError, TypeError) as error:
+        raise DataError(f"device cache: {error}") from None
+    if not found:
+        raise DataError("device cache: no devices")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("listing", help="output of ngspice's 'listing expand'")
@@ -316,7 +337,12 @@ def main(argv=None):
     codes.add_argument("--codes", type=int, nargs=2, metavar=("I", "Q"), help="the same at these signed codes")
     args = parser.parse_args(argv)
     try:
-        found = devices(pathlib.Path(args.listing).read_text())
+        cache = pathlib.Path(args.listing).with_suffix(".json")
+        if (args.state is not None or args.codes) and cache.is_file():
+            found = load_devices(cache.read_text())
+        else:
+            found = devices(pathlib.Path(args.listing).read_text())
+            cache.write_text(dump_devices(found))
         if args.state is not None or args.codes:
             point = last_point(pathlib.Path(args.listing).resolve().parent)
             prediction = {}

@@ -181,3 +181,15 @@ def test_no_point_before_the_first_state(tmp_path):
     (tmp_path / "thermal_last_dt.txt").write_text("0 1.0\n")
     with pytest.raises(DataError):
         thermal.last_point(tmp_path)
+
+
+def test_device_cache_round_trip():
+    found = thermal.devices(listing())
+    again = thermal.load_devices(thermal.dump_devices(found))
+    assert [vars(device) for device in again] == [vars(device) for device in found]
+
+
+@pytest.mark.parametrize("text", ["", "[]", "[{\"name\": \"q.x1\"}]", "{not json"])
+def test_garbled_device_cache_fails(text):
+    with pytest.raises(DataError):
+        thermal.load_devices(text)
