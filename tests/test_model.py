@@ -137,13 +137,14 @@ def test_echoed_value():
 
 def test_code_table_matches_the_state_table():
     table = model.code_table(model.CODETABLE.read_text())
-    # in the RTL's table state 1 is I +5, Q +4 and state 12 is I +1, Q -7
-    assert [table[bit][1] for bit in model.BITS] == [1, 0, 1, 0, 1, 0, 0, 0]
-    assert [table[bit][12] for bit in model.BITS] == [0, 0, 1, 0, 1, 1, 1, 1]
+    # in the RTL's table state 1 is I +7, Q +2 and state 12 is I 0, Q -7
+    assert [table[bit][1] for bit in model.BITS] == [1, 1, 1, 0, 0, 1, 0, 0]
+    assert [table[bit][12] for bit in model.BITS] == [0, 0, 0, 0, 1, 1, 1, 1]
 
 
 def test_code_table_with_a_short_row_fails():
-    text = model.CODETABLE.read_text().replace("set table_q_neg = ( 0 0 0 0 0 0 0 0 1", "set table_q_neg = ( 0 0 0 0 0 0 0 1")
+    text = model.CODETABLE.read_text().replace("set table_q_neg = ( 0 ", "set table_q_neg = ( ")
+    assert text != model.CODETABLE.read_text()
     with pytest.raises(DataError):
         model.code_table(text)
 
