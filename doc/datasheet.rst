@@ -330,11 +330,13 @@ the extracted core.
 
 A row that is not met is shown as such, with its best figure and the reason
 on the pending list. Rows of the Verilog-A model and of the OpenROAD flow are
-shown as not yet run until a run holds their benches. Self-heating is off on
-every HBT in every bench, because with it on the operating point could not be
-found in some states and samples. The design failure "Operating point of the
-whole circuit" gives what this moves. Noise figures come from ``.noise`` at
-94 GHz with a 290 K source.
+shown as not yet run until a run holds their benches. Every bench feeds vcc
+and vddd through 100 pH and 0.3 ohm of supply route, and heats every HBT by its
+own dissipation: each npn13G2 keeps ``selft=0`` and takes a ``dtemp`` of its
+dissipation times its thermal resistance, iterated to 0.2 K (the static
+electrothermal point, design failure "Self-heating in every bench"). A
+transient takes the point of its operating point. Noise figures come from
+``.noise`` at 94 GHz with a 290 K source.
 
 .. include:: results.rst
 
@@ -459,17 +461,11 @@ detn``.
 
 The 20 ns are needed because with ``det_en`` high each reference HBT
 dissipates about 1.4 mW and warms by about 16 K with a 5 ns time constant (a
-hand estimate from the power budget of the architecture). The CI benches run
-with self-heating off and hold ``test_en`` high through reset, so they start
-with the detector biased. ``make testmode-warming`` runs this procedure with
-the reference cells' self-heating on and the sequence begun 20 ns after
-``test_en`` rises. In that record (nominal devices, schematic blocks with the
-extracted core, run outside CI) the four states are recovered within 1.76
-degrees rms at typical and 3.37 degrees at slow_hot, against 0.23 and 0.29
-degrees with self-heating off. A warm start with self-heating on gives no
-better, so 20 ns is long enough, and the rest is the cells' steady
-self-heating, whose cause is described in the design failure "Reference cells'
-self-heating in test mode".
+hand estimate from the power budget of the architecture). The CI benches hold
+``test_en`` high through reset, so they start with the detector biased and at
+its operating point's temperature. ``make testmode-warming`` runs this
+procedure with the kit's own self-heating (``selft=1``) on every HBT and the
+sequence begun 20 ns after ``test_en`` rises, as a record outside CI.
 
 A tester runs this procedure:
 
