@@ -94,6 +94,15 @@ BIAS_ROW = ["vbias"] * 3 + ["ib_lna", "iref", "ib_det"] + ["vbias"] * 6 + ["ib_d
 EDGE_DUMMIES = 2
 UNIT_ROW_PITCH = 12.4
 
+# Supply currents at slow_hot (85 C) from an op run of the drawn core. An axis whose
+# code is 0 dumps its whole tail, 6.01 mA, a little over the 5.9 mA at full code. The
+# feed resistor takes 0.84 mA, and the bias row sinks 1.19 mA (iref 0.119 mA, the
+# mirrors 0.113 and 0.115 mA, the base-bias sink the rest).
+AXIS_MA = 6.01
+FEED_MA = 0.84
+BIAS_ROW_MA = 1.19
+METAL1_MA_PER_UM = 1.0
+
 # switches of one axis, outer to inner: name, total W, fingers, drain (top) net, source (bottom) net, gate net
 SWITCHES = [
     ("sa", 200.0, 20, "ea", "sig", "negb"),
@@ -388,11 +397,23 @@ def output_buses(root, columns):
 
 
 def vcc_bus(canvas, columns):
-    """The dump collectors' bus across both axes, over the dump rows."""
+    """The dump collectors' bus across both axes, over the dump rows, with the vcc pin on
+    the centre line. It keeps its upper edge and grows downwards, away from the base
+    buses. Returns its centre and lower edge."""
     name, centre, mirrored, _ = HBT_ROWS[2]
     y = centre - VCC_Y if mirrored else centre + VCC_Y
-    canvas.box("Metal3", columns[0] - 0.5, y - 0.4, -columns[0] + 0.5, y + 0.4)
-    return y
+
+    # Each half carries up to its axis' whole tail, the I half also the feed resistor's
+    # current: 6.85 mA on 3.45 um. The pin takes both tails and the feed for any code,
+    # 12.9 mA through 33 cuts a level (13.2 mA).
+    width = rated_width(AXIS_MA + FEED_MA)
+    top = y + 0.4
+    middle = top - width / 2
+    canvas.box("Metal3", columns[0] - 0.5, top - width, -columns[0] + 0.5, top)
+    rows = rows_in(width)
+    canvas.stack(3, 5, 0.0, middle, rated_columns(2 * AXIS_MA + FEED_MA, rows), rows)
+    canvas.label("Metal5", 0.0, middle, "vcc")
+    return middle, top - width
 
 
 # MOS devices
@@ -616,8 +637,14 @@ def dac_array(root, sides, devices, axes, y_top):
     active = placed[1:-1]
 
     # Both ends are drawn in the I side's frame; the Q side is its mirror image.
+    # Every unit row sinks a quarter of both tails and returns half of it at each end,
+    # 1.5 mA on a 1.52 um Metal1 bar (1.52 mA) and six Via1 cuts (2.4 mA). A gnd strap
+    # takes four rows and half the bias row, 6.6 mA, on 3.35 um of Metal2 (6.7 mA).
     end = x0
-    gnd_x, bias_x = end - 1.3, end - 2.5
+    row_ma = AXIS_MA / DAC_ROWS
+    gnd_width = rated_width(AXIS_MA + BIAS_ROW_MA / 2)
+    gnd_x = end - 1.0 - gnd_width / 2
+    bias_x = gnd_x - gnd_width / 2 - 0.9
     strap_width = {net: rated_width(ma) for net, ma in BIT_MA.items()}
     strap_x = {}
     left = bias_x - 0.9
@@ -626,10 +653,11 @@ def dac_array(root, sides, devices, axes, y_top):
         left -= width + 0.6
     unit_ma = TAIL_MA / sum(DAC_COUNTS.values())
     for axis, canvas in sides.items():
-        canvas.box("Metal2", gnd_x - 0.3, placed[-1]["gnd"] - 0.3, gnd_x + 0.3, placed[0]["gnd"] + 0.3)
+        half = gnd_width / 2
+        canvas.box("Metal2", gnd_x - half, placed[-1]["gnd"] - 0.3, gnd_x + half, placed[0]["gnd"] + 0.3)
         for row in placed:
-            canvas.box("Metal1", gnd_x - 0.3, row["gnd"] - 0.76, end, row["gnd"] + 0.76)
-            canvas.cuts("Via1", gnd_x, row["gnd"], 1, 2)
+            canvas.box("Metal1", gnd_x - half, row["gnd"] - 0.76, end, row["gnd"] + 0.76)
+            canvas.cuts("Via1", gnd_x, row["gnd"], rated_columns(row_ma, 3), 3)
         canvas.box("Metal2", bias_x - 0.3, active[-1]["bias"] - 0.3, bias_x + 0.3, active[0]["bias"] + 0.3)
         for row in active:
             canvas.box("Metal1", bias_x - 0.3, row["bias"] - 0.13, end, row["bias"] + 0.13)
@@ -655,8 +683,7 @@ def dac_array(root, sides, devices, axes, y_top):
         canvas.box("Metal1", tie_x - 0.3, top_gnd - 0.76, gnd_x, top_gnd + 0.76)
         canvas.cuts("Via1", tie_x, top_gnd, 1, 2)
         canvas.box("Metal2", tie_x - 0.3, top_gnd - 0.3, tie_x + 0.3, tie_y + 0.3)
-    root.label("Metal2", gnd_x, placed[-1]["gnd"], "gnd")
-    return {"gnd_x": gnd_x, "bias_x": bias_x, "rows": placed}
+    return {"gnd_x": gnd_x, "gnd_width": gnd_width, "bias_x": bias_x, "rows": placed}
 
 
 # bias master, mirrors, base-bias sink, resistors and MIM below the array
@@ -673,11 +700,22 @@ def bias(root, sides, devices, dac, vcc_y, vcc_x):
     gnd_x, bias_x = dac["gnd_x"], dac["bias_x"]
 
     # gnd and the gate bar out to both ends' straps
-    root.box("Metal1", gnd_x - 0.3, row["gnd"] - 0.76, -gnd_x + 0.3, row["gnd"] + 0.76)
+    half = dac["gnd_width"] / 2
+    root.box("Metal1", gnd_x - half, row["gnd"] - 0.76, -gnd_x + half, row["gnd"] + 0.76)
     root.box("Metal1", bias_x - 0.3, row["bias"] - 0.13, -bias_x + 0.3, row["bias"] + 0.13)
+
+    # The gnd bus joins both straps under the bias row and meets the pin at the centre
+    # line, so each half carries one strap's current and the row bars split evenly.
+    # The bias row's 1.19 mA goes down through four Via1 arrays of 1.2 mA.
+    bus_top = row["gnd"] + 0.7
+    bus_bottom = bus_top - dac["gnd_width"]
+    root.box("Metal2", gnd_x - half, bus_bottom, -gnd_x + half, bus_top)
+    for x in (x0, -x0):
+        root.cuts("Via1", x, row["gnd"], rated_columns(BIAS_ROW_MA / 2, 3), 3)
+    root.label("Metal2", 0.0, (bus_top + bus_bottom) / 2, "gnd")
     for canvas in sides.values():
-        canvas.cuts("Via1", gnd_x, row["gnd"], 1, 2)
-        canvas.box("Metal2", gnd_x - 0.3, row["gnd"] - 0.3, gnd_x + 0.3, last["gnd"])
+        canvas.cuts("Via1", gnd_x, row["gnd"], rated_columns(BIAS_ROW_MA / 2, 3), 3)
+        canvas.box("Metal2", gnd_x - half, bus_bottom, gnd_x + half, last["gnd"])
         canvas.cuts("Via1", bias_x, row["bias"], 1, 1)
         canvas.box("Metal2", bias_x - 0.3, row["bias"] - 0.3, bias_x + 0.3, dac["rows"][-2]["bias"])
 
@@ -699,20 +737,22 @@ def bias(root, sides, devices, dac, vcc_y, vcc_x):
     upper = feed_y + 4.25 + 0.28
     root.place(feed, feed_x, feed_y)
     root.place(damp, damp_x, damp_y)
-    root.box("Metal1", feed_x + 1.0, upper - 0.15, damp_x + 1.0, upper + 0.15)
+    # the feed's 0.84 mA on 0.85 um of Metal1 and three cuts a level
+    feed_cuts = rated_columns(FEED_MA, 1)
+    strap = max(0.3, math.ceil(FEED_MA / METAL1_MA_PER_UM / 0.05 - 1e-9) * 0.05)
+    root.box("Metal1", feed_x + 1.0, upper - 0.15, damp_x + 1.0, upper - 0.15 + strap)
     join_x = (feed_x + damp_x) / 2 + 0.5
-    root.stack(1, 5, join_x, upper, 2, 1)
+    root.stack(1, 5, join_x, upper, feed_cuts, 1)
     root.box("Metal5", join_x - 0.4, upper - 0.2, join_x + 0.4, vbias_y + 0.3)
-    root.stack(3, 5, join_x, vbias_y, 2, 1)
+    root.stack(3, 5, join_x, vbias_y, feed_cuts, 1)
     root.label("Metal1", damp_x + 3.67 / 2, damp_y - 0.28, "vb")
 
     # feed's lower end to the vcc bus over the dump rows
     lower = feed_y - 0.28
-    root.box("Metal1", vcc_x - 0.5, lower - 0.15, feed_x + 1.98, lower + 0.15)
-    root.stack(1, 5, vcc_x, lower, 2, 1)
+    root.box("Metal1", vcc_x - 0.7, lower + 0.15 - strap, feed_x + 1.98, lower + 0.15)
+    root.stack(1, 5, vcc_x, lower, feed_cuts, 1)
     root.box("Metal5", vcc_x - 0.4, lower - 0.2, vcc_x + 0.4, vcc_y + 0.3)
-    root.stack(3, 5, vcc_x, vcc_y, 2, 1)
-    root.label("Metal5", vcc_x, vcc_y, "vcc")
+    root.stack(3, 5, vcc_x, vcc_y, feed_cuts, 1)
 
     # MIM under the row: top plate to vbias on TopMetal1, bottom plate to the row's gnd bar
     side = 25.0
@@ -743,12 +783,12 @@ def build(path, png=None):
     record = output_buses(root, columns)
     for axis in sides:
         record += hbts[axis]["record"]
-    vcc_y = vcc_bus(root, columns)
+    vcc_y, vcc_bottom = vcc_bus(root, columns)
 
     # switch rows under the arrays, their inner ends at the centre line
     width = switch_row_width(devices)
     edge = min(-(CORE_GAP / 2 + width), hbts["i"]["strap_x"]["a"] - STRAP_WIDTH / 2 - 2.0)
-    top_y = vcc_y - 2.8
+    top_y = vcc_bottom - 2.4
     axes = {axis: dac_axis(canvas, devices, axis, hbts[axis], edge, top_y) for axis, canvas in sides.items()}
 
     # one DAC array for both axes, then the bias row
