@@ -1,4 +1,5 @@
 detector block bench: squarer, reference cells on the modulator, loading, Vce and power
+.include $ROOT/cells/cupel.sp
 .include $ROOT/benches/codetable.inc
 
 * den_on, ref_sel and state set the reference path, and tap_ac, out_ac, cm_ac and z_ac
@@ -42,10 +43,12 @@ vq_mag0b q_mag0b 0 {vdd*(1 - bit_q_mag0(state))}
 vq_negb q_negb 0 {vdd*(1 - bit_q_neg(state))}
 vib_lna ib_lna 0 1.2
 
-xvm ip in qp qn outp outn vb iref ib_lna ib_det i_mag2 i_mag1 i_mag0 i_neg q_mag2 q_mag1 q_mag0 q_neg
+* the core behind its bus inductance, as in the top level
+xbus core_ip core_in core_qp core_qn core_outp core_outn ip in qp qn outp outn core_bus
+xvm core_ip core_in core_qp core_qn core_outp core_outn vb iref ib_lna ib_det i_mag2 i_mag1 i_mag0 i_neg q_mag2 q_mag1 q_mag0 q_neg
 + i_mag2b i_mag1b i_mag0b i_negb q_mag2b q_mag1b q_mag0b q_negb vcc 0 vmcore
-xcoil_p outp vcc coil l=60p
-xcoil_n outn vcc coil l=60p
+xcoil_p outp vcc coil l=40p
+xcoil_n outn vcc coil l=40p
 xwire_p outp 0 cparasitic c=6f
 xwire_n outn 0 cparasitic c=6f
 rload outp outn 100

@@ -1,4 +1,5 @@
 quad gain against DAC code behind the I/Q network, 94 GHz
+.include $ROOT/cells/cupel.sp
 
 .include $ROOT/benches/route.inc
 vcc vcc_source 0 {vdd}
@@ -25,9 +26,11 @@ vi2b i2b 0 {(1-ci2)*vdd}
 vi1b i1b 0 {(1-ci1)*vdd}
 vi0b i0b 0 {(1-ci0)*vdd}
 vhi hi 0 {vdd}
-xvm ip in qp qn outp outn vb iref lna det i2 i1 i0 0 0 0 0 0 i2b i1b i0b hi hi hi hi hi vcc 0 vmcore
-xcp outp vcc coil l=60p
-xcn outn vcc coil l=60p
+* the core behind its bus inductance, as in the top level
+xbus core_ip core_in core_qp core_qn core_outp core_outn ip in qp qn outp outn core_bus
+xvm core_ip core_in core_qp core_qn core_outp core_outn vb iref lna det i2 i1 i0 0 0 0 0 0 i2b i1b i0b hi hi hi hi hi vcc 0 vmcore
+xcp outp vcc coil l=40p
+xcn outn vcc coil l=40p
 rload outp outn 100
 
 .control

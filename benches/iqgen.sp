@@ -1,4 +1,5 @@
 iqgen with the modulator load, 90 to 100 GHz
+.include $ROOT/cells/cupel.sp
 
 .include $ROOT/benches/route.inc
 vcc vcc_source 0 {vdd}
@@ -44,9 +45,11 @@ vq2b q2b 0 {(1-cq2)*vdd}
 vq1b q1b 0 {(1-cq1)*vdd}
 vq0b q0b 0 {(1-cq0)*vdd}
 vqnb qnegb 0 {(1-cqn)*vdd}
-xvm ip in qp qn outp outn vb iref lna det i2 i1 i0 ineg q2 q1 q0 qneg i2b i1b i0b inegb q2b q1b q0b qnegb vcc 0 vmcore
-xcp outp vcc coil l=60p
-xcn outn vcc coil l=60p
+* the core behind its bus inductance, as in the top level
+xbus core_ip core_in core_qp core_qn core_outp core_outn ip in qp qn outp outn core_bus
+xvm core_ip core_in core_qp core_qn core_outp core_outn vb iref lna det i2 i1 i0 ineg q2 q1 q0 qneg i2b i1b i0b inegb q2b q1b q0b qnegb vcc 0 vmcore
+xcp outp vcc coil l=40p
+xcn outn vcc coil l=40p
 rload outp outn 100
 
 .control

@@ -1,4 +1,5 @@
 LNA and balun at 94 GHz: gain, S11, noise figure, supply current and Vce
+.include $ROOT/cells/cupel.sp
 .include $ROOT/benches/route.inc
 
 * Each copy has its own supply and route, so that the copies share only ground.
@@ -35,9 +36,11 @@ vsense2 t2 inn dc 0
 xiq inp inn ip in qp qn 0 iqgen
 vdet det 0 1.2
 vhi hi 0 {vdd}
-xvm ip in qp qn outp outn vb iref ib_lna2 det hi 0 hi 0 hi 0 hi 0 0 hi 0 hi 0 hi 0 hi vcc2 0 vmcore
-xcp outp vcc2 coil l=60p
-xcn outn vcc2 coil l=60p
+* the core behind its bus inductance, as in the top level
+xbus core_ip core_in core_qp core_qn core_outp core_outn ip in qp qn outp outn core_bus
+xvm core_ip core_in core_qp core_qn core_outp core_outn vb iref ib_lna2 det hi 0 hi 0 hi 0 hi 0 0 hi 0 hi 0 hi 0 hi vcc2 0 vmcore
+xcp outp vcc2 coil l=40p
+xcn outn vcc2 coil l=40p
 xdec_out vcc2 0 decap
 xdec_core vcc2 0 decap
 rload outp outn 100

@@ -1,4 +1,5 @@
 model block: I quad's DC transfer against differential base voltage, each code
+.include $ROOT/cells/cupel.sp
 .include $ROOT/benches/supplies.inc
 
 * differential base voltage around the base bias, from 30 ohm a side
@@ -21,12 +22,14 @@ vi0b i0b 0 {(1-bi0)*vdd}
 vhi hi 0 {vdd}
 vib_lna ib_lna 0 1.2
 vib_det ib_det 0 1.2
-xvm ip in qp qn outp outn vb iref ib_lna ib_det i2 i1 i0 0 0 0 0 0
+* the core behind its bus inductance, as in the top level
+xbus core_ip core_in core_qp core_qn core_outp core_outn ip in qp qn outp outn core_bus
+xvm core_ip core_in core_qp core_qn core_outp core_outn vb iref ib_lna ib_det i2 i1 i0 0 0 0 0 0
 + i2b i1b i0b hi hi hi hi hi vcc 0 vmcore
 
 * output coils to vcc through current probes
-xoutp outp cp coil l=60p
-xoutn outn cn coil l=60p
+xoutp outp cp coil l=40p
+xoutn outn cn coil l=40p
 vprobe_p vcc cp 0
 vprobe_n vcc cn 0
 rload outp outn 100

@@ -1,4 +1,5 @@
 model block: LNA, balun and I/Q network on the modulator and detector taps, 90 to 100 GHz
+.include $ROOT/cells/cupel.sp
 .include $ROOT/benches/supplies.inc
 
 * 50 ohm source with 1 V EMF
@@ -20,9 +21,11 @@ vb2b b2b 0 {(1-b2)*vdd}
 vb1b b1b 0 {(1-b1)*vdd}
 vb0b b0b 0 {(1-b0)*vdd}
 vhi hi 0 {vdd}
-xvm ip in qp qn outp outn vb iref ib_lna ib_det b2 b1 b0 0 b2 b1 b0 0 b2b b1b b0b hi b2b b1b b0b hi vcc 0 vmcore
-xoutp outp vcc coil l=60p
-xoutn outn vcc coil l=60p
+* the core behind its bus inductance, as in the top level
+xbus core_ip core_in core_qp core_qn core_outp core_outn ip in qp qn outp outn core_bus
+xvm core_ip core_in core_qp core_qn core_outp core_outn vb iref ib_lna ib_det b2 b1 b0 0 b2 b1 b0 0 b2b b1b b0b hi b2b b1b b0b hi vcc 0 vmcore
+xoutp outp vcc coil l=40p
+xoutn outn vcc coil l=40p
 rload outp outn 100
 
 * detector with det_en low, so only its tap and output capacitance

@@ -1,4 +1,5 @@
 model block: quad transfers for each DAC code and sign, and the reference cells, 90 to 100 GHz
+.include $ROOT/cells/cupel.sp
 .include $ROOT/benches/supplies.inc
 
 * icode and qcode 0 to 7 with their signs; iac and qac drive one axis at a time;
@@ -35,10 +36,12 @@ vq1b q1b 0 {(1-bq1)*vdd}
 vq0b q0b 0 {(1-bq0)*vdd}
 vqnb qnegb 0 {(1-qneg)*vdd}
 vib_lna ib_lna 0 1.2
-xvm ip in qp qn outp outn vb iref ib_lna ib_det i2 i1 i0 ineg q2 q1 q0 qneg
+* the core behind its bus inductance, as in the top level
+xbus core_ip core_in core_qp core_qn core_outp core_outn ip in qp qn outp outn core_bus
+xvm core_ip core_in core_qp core_qn core_outp core_outn vb iref ib_lna ib_det i2 i1 i0 ineg q2 q1 q0 qneg
 + i2b i1b i0b inegb q2b q1b q0b qnegb vcc 0 vmcore
-xoutp outp vcc coil l=60p
-xoutn outn vcc coil l=60p
+xoutp outp vcc coil l=40p
+xoutn outn vcc coil l=40p
 rload outp outn 100
 
 * detector and its reference cells

@@ -10,15 +10,7 @@ xvm core_ip core_in core_qp core_qn core_outp core_outn vb iref ib_lna ib_det
 + i_mag2_h i_mag1_h i_mag0_h i_neg_h q_mag2_h q_mag1_h q_mag0_h q_neg_h
 + i_mag2_hb i_mag1_hb i_mag0_hb i_neg_hb q_mag2_hb q_mag1_hb q_mag0_hb q_neg_hb vcc gnd vmcore
 
-* The core's bus inductance, weighted by where its loads sit, as `make core-netlist`
-* estimates it from the drawing. A drawn cell's netlist may hold only kit devices,
-* R and C, so it stands at the core's pins here.
-lbus_outp core_outp outp 13.4p
-lbus_outn core_outn outn 22.3p
-lbus_ip core_ip ip 3.84p
-lbus_in core_in in 2.66p
-lbus_qp core_qp qp 3.84p
-lbus_qn core_qn qn 2.66p
+xbus core_ip core_in core_qp core_qn core_outp core_outn ip in qp qn outp outn core_bus
 
 * Output coils feed vcc to the quad collectors and tune out their capacitance. 40 pH
 * tunes the drawn core's outputs with the detector and wiring, about 70 fF a side.
@@ -64,3 +56,15 @@ xw_qn qn gnd cparasitic c=3f
 xw_outp outp gnd cparasitic c=6f
 xw_outn outn gnd cparasitic c=6f
 .ends cupel
+
+* The core's bus inductance, weighted by where its loads sit, as `make core-netlist`
+* estimates it from the drawing. A drawn cell's netlist may hold only kit devices,
+* R and C, so it stands at the core's pins, here and in the model's block benches.
+.subckt core_bus core_ip core_in core_qp core_qn core_outp core_outn ip in qp qn outp outn
+lbus_outp core_outp outp 13.4p
+lbus_outn core_outn outn 22.3p
+lbus_ip core_ip ip 3.84p
+lbus_in core_in in 2.66p
+lbus_qp core_qp qp 3.84p
+lbus_qn core_qn qn 2.66p
+.ends core_bus
