@@ -679,3 +679,24 @@ fixed-name module that the kit's PCell library writes to the temporary
 folder, so each build gets a folder of its own. Arrays of 4 by 4 vias broke
 the kit's spacing rules for large via arrays (V3.b1, V4.b1), and 6 by 3
 arrays pass.
+
+Output feeds and the zero-code feedthrough
+------------------------------------------
+
+With the compact core in the whole circuit, the test mode's zero-code
+feedthrough rose from 0.044 to 1.63 percent of a state at typical, and at
+slow_hot with mismatch the test-mode row reached 6.40 degrees against 6 (the
+same 6.34 degrees with every dtemp at zero, so self-heating was not the
+cause). The core alone gave 0.055 percent, and the extracted couplings from the
+taps to the outputs cancel to 0.065 fF. The cause was the drawing's output
+feeds, estimated at 13.4 pH for outp and 22.3 pH for outn: the outputs carry
+the off pairs' common-mode current, and unequal series inductance turns it
+into a differential signal. With both feeds at 17.85 pH the feedthrough was
+0.09 percent at typical, and at slow_hot the test-mode row came to 4.90
+degrees and the feedthrough row to 1.40 percent (runs with the inductances
+set equal by hand). The drawing's feeds were then made mirror images.
+
+The compact core also made every state about 5 dB larger against the
+reference cells, which sum into the output outside the core, so the
+reference fell from 0.28 to 0.17 of a mean state. The test mode's levels are
+reworked next.
