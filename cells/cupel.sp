@@ -13,12 +13,12 @@ xvm core_ip core_in core_qp core_qn core_outp core_outn vb iref ib_lna ib_det
 * The core's bus inductance, weighted by where its loads sit, as `make core-netlist`
 * estimates it from the drawing. A drawn cell's netlist may hold only kit devices,
 * R and C, so it stands at the core's pins here.
-lbus_outp core_outp outp 13.4p
-lbus_outn core_outn outn 22.3p
-lbus_ip core_ip ip 3.84p
-lbus_in core_in in 2.66p
-lbus_qp core_qp qp 3.84p
-lbus_qn core_qn qn 2.66p
+lbus_outp core_outp outp 16.6p
+lbus_outn core_outn outn 15.9p
+lbus_ip core_ip ip 3.25p
+lbus_in core_in in 3.25p
+lbus_qp core_qp qp 3.25p
+lbus_qn core_qn qn 3.25p
 
 * Output coils feed vcc to the quad collectors and tune out their capacitance. 40 pH
 * tunes the drawn core's outputs with the detector and wiring, about 70 fF a side.

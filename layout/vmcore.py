@@ -28,14 +28,16 @@ HBT_COLUMNS = 8
 CORE_GAP = 4.0
 TRUNK_GAP = 3.5
 
-# Each quad row has one collector net, so its output bus runs once along it. Pair A
-# and pair B each have one half in each quad row and sit on alternate columns,
-# symmetric about the axis centre.
-# name, centre y, drawn mirrored, devices outer to inner
+# Each quad row of an axis has one collector net, so its output bus runs once along
+# it. Pair A and pair B each have one half in each quad row, and the halves alternate
+# along the row with the other pair's below them, so both pairs centre on the axis.
+# The p base devices of all three rows take every other column and the n ones the
+# columns between, which mirror them about the base trunks.
+# name, centre y, drawn mirrored, I axis devices outer to inner
 HBT_ROWS = [
-    ("p", 0.0, False, ["ap", "bn", "ap", "bn", "bn", "ap", "bn", "ap"]),
-    ("n", -10.4, True, ["bp", "an", "bp", "an", "an", "bp", "an", "bp"]),
-    ("d", -21.0, True, ["dp", "dn", "dp", "dn", "dn", "dp", "dn", "dp"]),
+    ("p", 0.0, False, ["ap", "bn", "ap", "bn", "ap", "bn", "ap", "bn"]),
+    ("n", -10.4, True, ["bp", "an", "bp", "an", "bp", "an", "bp", "an"]),
+    ("d", -21.0, True, ["dp", "dn", "dp", "dn", "dp", "dn", "dp", "dn"]),
 ]
 COLLECTOR = {"ap": "outp", "an": "outn", "bp": "outn", "bn": "outp", "dp": "vcc", "dn": "vcc"}
 BASE_OFFSET = {"p": -0.7, "n": 0.7, "d": -0.7}
@@ -64,12 +66,21 @@ EMITTER_EDGE = {"a": (-0.3, -1), "b": (-1.76, -1), "d": (-0.4, 1)}
 FIRST_EDGE = {"a": 0.0}
 EMITTER_MIN_WIDTH = 0.8
 
-# base bus pairs (p, n) in the core's frame: one between the quad rows, one over the dump row
-BASE_SETS = [(-3.6, -6.8), (-15.6, -18.4)]
+# Base bus pairs (p, n) in the core's frame, one between the quad rows and one over the
+# dump row. The p dump bus faces the lower output bus and has the longer stubs, so the
+# quad pair sits 0.35 um low to match the p and n nets' extracted capacitance.
+BASE_SETS = [(-3.95, -7.15), (-15.6, -18.8)]
 BASE_WIDTH = 0.3
 TRUNK_WIDTH = 0.4
 TRUNK_PITCH = 2.0
-FEED_X = 2.5
+
+# Output feeds. The Q axis draws its quads with p and n traded, so outp takes the upper
+# I row and the lower Q row, and outn is its mirror image. Each net climbs on one
+# TopMetal2 line from its lower bus, and its upper bus runs on across the centre line
+# to that line. The two upper buses must cross there, so outn's is raised by
+# CROSS_RISE, the one piece that the mirror image cannot have.
+FEED_X = 4.5
+CROSS_RISE = 2.2
 FEED_WIDTH = 2.0
 FEED_TOP = 8.0
 
@@ -227,6 +238,17 @@ def hbt_columns():
     return columns
 
 
+def axis_rows(axis):
+    """HBT_ROWS for one axis. The Q axis trades the p and n devices of every column,
+    which puts outn on its upper quad row and keeps every emitter bus where the I axis
+    has it."""
+    if axis == "i":
+        return HBT_ROWS
+    swap = {"p": "n", "n": "p"}
+    return [(name, centre, mirrored, [kind[0] + swap[kind[1]] for kind in pattern])
+            for name, centre, mirrored, pattern in HBT_ROWS]
+
+
 def hbt(canvas, devices, x, emitter_y, collector, base_y, base_offset):
     """One npn13G2 at (x, 0) in a row's frame, with Metal2 stubs from its collector to
     the output or vcc bus and from its base to a base bus."""
@@ -270,7 +292,7 @@ def hbt_axis(canvas, devices, axis):
     base_nets = {"p": axis + "p", "n": axis + "n"}
 
     groups_y = {}
-    for name, centre, mirrored, pattern in HBT_ROWS:
+    for name, centre, mirrored, pattern in axis_rows(axis):
         local = canvas.at(0.0, centre, mirror_y=mirrored)
         sign = -1.0 if mirrored else 1.0
         base_set = BASE_SETS[0] if name in ("p", "n") else BASE_SETS[1]
@@ -311,7 +333,7 @@ def hbt_axis(canvas, devices, axis):
             canvas.stack(3, 5, trunks[side], y, 1, 2)
     record = []
     loads = {}
-    for name, centre, mirrored, pattern in HBT_ROWS:
+    for name, centre, mirrored, pattern in axis_rows(axis):
         number = 0 if name in ("p", "n") else 1
         for x, kind in zip(columns, pattern):
             key = (kind[1], number)
@@ -358,42 +380,70 @@ def pieces(net, part, metal, width, feed_x, loads, total, pitch=None):
 
 
 def output_buses(root, columns):
-    """outp over the upper quad rows, outn over the lower ones, each fed near the centre
-    line and taken up on TopMetal2 to the output coils above the core."""
-    rows = {name: (centre, mirrored, pattern) for name, centre, mirrored, pattern in HBT_ROWS}
-    buses = {"outp": ("p", -FEED_X), "outn": ("n", FEED_X)}
+    """Each output takes the upper quad row of one axis and the lower of the other, so
+    outn is outp mirrored about the centre line. Both climb on TopMetal2 to the output
+    coils above the core."""
+    rows = {axis: {name: (centre, mirrored, pattern) for name, centre, mirrored, pattern in axis_rows(axis)}
+            for axis in "iq"}
+    branches = {"outp": [("i", "p", 0.0), ("q", "n", 0.0)], "outn": [("q", "p", CROSS_RISE), ("i", "n", 0.0)]}
+    feeds = {"outp": FEED_X, "outn": -FEED_X}
     record = []
-    for net, (row, feed_x) in buses.items():
-        centre, mirrored, pattern = rows[row]
-        y = centre - RISER_Y if mirrored else centre + RISER_Y
+    for net, parts in branches.items():
+        feed_x = feeds[net]
+        stacks = []
+        for axis, row, rise in parts:
+            centre, mirrored, pattern = rows[axis][row]
+            y = centre - RISER_Y if mirrored else centre + RISER_Y
+            side = 1 if axis == "q" else -1
 
-        # worst DC current beyond each column, for either sign of the code
-        worst = [max(sum(1 for kind in pattern[:index + 1] if kind[0] == group) for group in "ab")
-                 for index in range(len(pattern))]
-        widths = [max(OUTPUT_MIN_WIDTH, count * COLLECTOR_MA / METAL_MA_PER_UM) for count in worst]
-        loads = {}
-        for side in (1, -1):
-            xs = [side * x for x in columns]
-            ends = xs[1:] + [feed_x]
+            # worst DC current beyond each column, for either sign of the code
+            worst = [max(sum(1 for kind in pattern[:index + 1] if kind[0] == group) for group in "ab")
+                     for index in range(len(pattern))]
+            widths = [max(OUTPUT_MIN_WIDTH, count * COLLECTOR_MA / METAL_MA_PER_UM) for count in worst]
+            xs = [-side * x for x in columns]
+            ends = xs[1:] + [xs[-1]]
             for x, end, width in zip(xs, ends, widths):
                 root.box("Metal3", min(x, end) - 0.55, y - width / 2, max(x, end) + 0.55, y + width / 2)
-                loads[x] = 1
-        record += pieces(net, "bus", "Metal3", lambda index: widths[index], feed_x, loads, len(loads))
+            loads = dict.fromkeys(xs, 1)
+            record += pieces(net, "bus", "Metal3", lambda index: widths[index], feed_x, loads, 2 * len(loads))
 
-        # feed: both branches' current through the via arrays up to TopMetal2
-        root.cuts("Via3", feed_x, y, 6, 3)
-        root.cuts("Via4", feed_x, y, 6, 3)
-        root.box("Metal5", feed_x - 1.25, y - 0.8, feed_x + 1.25, y + 0.8)
-        for dx in (-0.84, 0.0, 0.84):
-            for dy in (-0.42, 0.42):
-                root.box("TopVia1", feed_x + dx - 0.21, y + dy - 0.21, feed_x + dx + 0.21, y + dy + 0.21)
-        root.box("TopMetal1", feed_x - 1.47, y - 1.05, feed_x + 1.47, y + 1.05)
-        root.box("TopVia2", feed_x - 0.45, y - 0.45, feed_x + 0.45, y + 0.45)
-        root.box("TopMetal2", feed_x - FEED_WIDTH / 2, y - 1.0, feed_x + FEED_WIDTH / 2, FEED_TOP)
+            # on from the inner column to the feed, raised first where it crosses
+            inner, width = xs[-1], widths[-1]
+            if rise:
+                root.box("Metal3", inner - width / 2, y, inner + width / 2, y + rise + width / 2)
+                record.append({"net": net, "part": "cross", "metal": "Metal3", "length": rise,
+                               "width": width, "share": 0.5, "pitch": None})
+                y += rise
+            root.box("Metal3", min(inner, feed_x) - 1.2, y - width / 2, max(inner, feed_x) + 1.2, y + width / 2)
+            feed_stack(root, feed_x, y)
+            stacks.append(y)
+
+        # one TopMetal2 line from the lower bus to the pin
+        bottom, join = min(stacks), max(stacks)
+        root.box("TopMetal2", feed_x - FEED_WIDTH / 2, bottom - 1.0, feed_x + FEED_WIDTH / 2, FEED_TOP)
         root.label("TopMetal2", feed_x, FEED_TOP - 1.0, net)
-        record.append({"net": net, "part": "feed", "metal": "TopMetal2", "length": round(FEED_TOP - y, 3),
-                       "width": FEED_WIDTH, "share": 1.0, "pitch": None})
+        line = FEED_TOP - bottom
+        record += [feed(net, "lower", "TopMetal2", join - bottom, 0.5, line),
+                   feed(net, "lead", "TopMetal2", FEED_TOP - join, 1.0, line)]
     return record
+
+
+def feed_stack(root, x, y):
+    """Via arrays from a Metal3 output bus up to TopMetal2."""
+    root.cuts("Via3", x, y, 6, 3)
+    root.cuts("Via4", x, y, 6, 3)
+    root.box("Metal5", x - 1.25, y - 0.8, x + 1.25, y + 0.8)
+    for dx in (-0.84, 0.0, 0.84):
+        for dy in (-0.42, 0.42):
+            root.box("TopVia1", x + dx - 0.21, y + dy - 0.21, x + dx + 0.21, y + dy + 0.21)
+    root.box("TopMetal1", x - 1.47, y - 1.05, x + 1.47, y + 1.05)
+    root.box("TopVia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+
+
+def feed(net, part, metal, length, share, line):
+    """Record of one piece of a straight feed, with the length of the whole run as line."""
+    return {"net": net, "part": part, "metal": metal, "length": round(length, 3), "width": FEED_WIDTH,
+            "share": share, "line": round(line, 3), "pitch": None}
 
 
 def vcc_bus(canvas, columns):
