@@ -13,7 +13,7 @@ xvm core_ip core_in core_qp core_qn core_outp core_outn vb iref ib_lna ib_det
 xbus core_ip core_in core_qp core_qn core_outp core_outn ip in qp qn outp outn core_bus
 
 * Output coils feed vcc to the quad collectors and tune out their capacitance. 40 pH
-* tunes the drawn core's outputs with the detector and wiring, about 70 fF a side.
+* tunes the drawn core's outputs with the detector and wiring, about 72 fF a side.
 xoutp outp vcc coil l={lout}
 xoutn outn vcc coil l={lout}
 
@@ -61,10 +61,10 @@ xw_outn outn gnd cparasitic c=6f
 * estimates it from the drawing. A drawn cell's netlist may hold only kit devices,
 * R and C, so it stands at the core's pins, here and in the model's block benches.
 .subckt core_bus core_ip core_in core_qp core_qn core_outp core_outn ip in qp qn outp outn
-lbus_outp core_outp outp 13.4p
-lbus_outn core_outn outn 22.3p
-lbus_ip core_ip ip 3.84p
-lbus_in core_in in 2.66p
-lbus_qp core_qp qp 3.84p
-lbus_qn core_qn qn 2.66p
+lbus_outp core_outp outp 16.6p
+lbus_outn core_outn outn 15.9p
+lbus_ip core_ip ip 3.25p
+lbus_in core_in in 3.25p
+lbus_qp core_qp qp 3.25p
+lbus_qn core_qn qn 3.25p
 .ends core_bus
