@@ -252,7 +252,7 @@ def add_buses(text, segments):
         resistance = sum(r * share for _, r, _, share in parts)
         inductance = sum(ind * share for _, _, ind, share in parts)
         report.append(f"bus {net}: extracted C {capacitance[net] * 1e15:.2f} fF, "
-                      f"series R {resistance:.3g} ohm added, L {inductance * 1e12:.3g} pH not added")
+                      f"series R {resistance:.3g} ohm added, L {inductance * 1e12:.3g} pH for the core_bus cell of the top level")
     return "\n".join(out) + "\n", report
 
 
