@@ -700,3 +700,18 @@ The compact core also made every state about 5 dB larger against the
 reference cells, which sum into the output outside the core, so the
 reference fell from 0.28 to 0.17 of a mean state. The test mode's levels are
 reworked next.
+
+I/Q balance with the core's bus inductance
+------------------------------------------
+
+Once the core's estimated bus inductance stood at its pins, the I/Q network's
+amplitude imbalance at I = 3, Q = 7 rose from 0.36 to 0.44 dB at typical and to
+0.47 dB at fast_cold (iqgen, schematic network with the extracted core),
+against 0.4, while the quadrature stayed within 2.9 degrees. The outputs'
+series inductance changes how the code-7 quad's Miller load reaches its taps.
+The network at 0.85 of its impedance (the same RC products, coils retuned to
+40 and 46 pH) gave 0.39, 0.36, 0.34 and 0.42 dB at typical, slow_hot,
+slow_cold and fast_cold, and at 0.8 of its impedance 0.40 dB at fast_cold but
+3.37 degrees of quadrature at slow_cold, because the shorter rppd's end
+resistance moved the RC products. The product keeps the 25 and 30 ohm network
+and the row stands on the pending list.
