@@ -715,3 +715,20 @@ slow_cold and fast_cold, and at 0.8 of its impedance 0.40 dB at fast_cold but
 3.37 degrees of quadrature at slow_cold, because the shorter rppd's end
 resistance moved the RC products. The product keeps the 25 and 30 ohm network
 and the row stands on the pending list.
+
+Core current density
+--------------------
+
+The first drawing's emitter buses and straps were 0.8 um wide and carried up
+to about 6 mA of a pair's tail current (5.90 mA at slow_hot at full code),
+against the kit's 2 mA/um for Metal2 to Metal5, 1 mA/um for Metal1 and 0.4 mA
+a via cut (the kit's process specification, section 2.15, for 11 years at
+105 C). Its gnd return took the Q side's 6.6 mA across Metal1 row bars rated
+for 1.5 mA, because the gnd pin sat on the I side alone, its vcc pin stood on
+a two-cut stack (0.8 mA) that took every dump collector's current, and the
+base-bias feed's 0.84 mA ran on 0.3 um Metal1. The compact core's tail
+wiring is drawn for 6.0 mA an axis: emitter buses tapered with the devices
+they feed, 3 um straps and tracks, switch strips on Metal2, gnd straps of
+3.35 um into a bus with the pin at the centre, a 3.45 um vcc bus with an 11
+by 3 pin stack, and via arrays counted at 0.4 mA a cut. The core's outputs
+and taps moved by under 0.2 fF and the mean gain by 0.01 dB.
