@@ -240,9 +240,10 @@ simulated in that review.
      - The budget was corrected. det_en rises at least 20 ns before a
        tester's sequence, as the benches' warm start already does.
      - ``testmode.zero_drift_pct``. Project row ``testmode_zero_drift`` (1 percent of a state
-       reading). The warming itself is a record outside CI, ``make
-       testmode-warming``: the reference cells' self-heating on, a cold start
-       and the sequence begun 20 ns after test_en. Nominal, schematic blocks
+       reading). The warming itself was a record outside CI, ``make
+       testmode-warming``: the reference cells' self-heating asked for (which,
+       since ngspice shares it, also heated every HBT listed before them), a
+       cold start and the sequence begun 20 ns after test_en. Nominal, schematic blocks
        with the extracted core: 1.76 deg at typical and 3.37 deg at slow_hot,
        against 2.23 and 4.09 deg for a warm start with the same self-heating
        (hand runs of the bench's decks) and 0.23 and 0.29 deg with it off
@@ -267,7 +268,7 @@ stability bench with a supply route added, a ``.noise`` run of the detector in
 test mode, synthetic readings through the recovery, and the README's commands
 on a clean clone. A second reading covered the revised plan (DR30 to DR34).
 DR23, DR24, DR26, DR30 and DR32 concern the test mode and are taken up with
-its rework; their runs do not exist yet.
+its rework; their runs do not exist yet, and each stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -319,9 +320,10 @@ its rework; their runs do not exist yet.
    * - DR25
      - The drawn core cost about 6 dB of gain, with 65 fF on each output.
      - serious
-     - The core was redrawn compact (design failure "Compact core"), 19 fF on
-       each output, and the output coils retuned to 40 pH. It still costs
-       3.35 dB at typical against the schematic core, against the 2 dB asked.
+     - The core was redrawn compact (design failure "Compact core"), 22 fF on
+       each output with its feeds mirrored, and the output coils retuned to
+       40 pH. It still costs about 3.9 dB at typical against the schematic
+       core, against the 2 dB asked.
      - ``make core-gain``; ``make core-netlist`` prints the extracted output
        and tap capacitance and the bus segments. The 2 dB is on the pending
        list (``vmcore_gain_cost``).
