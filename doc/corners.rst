@@ -10,6 +10,15 @@ every other block's schematic, with self-heating off on every HBT and a 1 nS
 node shunt (the configuration now has 10 nS, which moved the gain by 0.02 dB
 where it was compared).
 
+The figures in the second table are from the circuit before the supply
+route, the decoupling, the self-heating, the compact core and the new code
+table, and have not been run again on the present circuit. The crossing
+``fast_hot_high_vcc_low_vddd`` was added for the level shifters, which at
+fast process and 85 C with vcc at 2.625 V and vddd at 1.08 V used to feed
+about 110 uA from vcc back into vddd. Its ``levelshift`` bench, run once on the
+present shifter (schematic), gives 0.33 ns and the vddd source delivering
+0.32 uA with the inputs low, so nothing flows back.
+
 Two crossings need no run of their own: slow and cold at low supply is the
 locked ``slow_cold`` corner, and fast and cold at high supply is the locked
 ``fast_cold`` corner, both run in CI with their samples.
@@ -28,6 +37,12 @@ locked ``slow_cold`` corner, and fast and cold at high supply is the locked
      - bcs
      - bcs
      - 2.375 V, 1.08 V
+     - 85 C
+   * - ``fast_hot_high_vcc_low_vddd``
+     - ff
+     - bcs
+     - bcs
+     - 2.625 V, 1.08 V
      - 85 C
    * - ``passives_fast_hbt_slow``
      - tt
