@@ -42,70 +42,78 @@ dissipation (see "Self-heating" below).
 ## Results
 
 Every figure below is from the closing `signoff run signoff/cupel.toml` of
-`.ci/run` on a clean clone of commit 7525642. The vector-modulator core is its
-drawn layout, extracted (`make core-netlist`); every other block is its
-schematic, with wire loads estimated with `cparasitic`. The model rows come
-from the Verilog-A model and the flow rows from the routed layout of
-`cupel_ctrl`. The datasheet, `doc/datasheet.rst`, gives every row with its
-range, corner, sample and view, and its plots; `make datasheet` regenerates
-its tables and plots from a finished run. Each figure is the worst
-over the four locked corners and the mismatch samples that its row asks for.
-Only a `SIGNOFF PASS` is signed off, and while `signoff/pending` holds a row the
+`.ci/run` on a clean clone of commit 25f475c. The vector-modulator core is its
+drawn layout, extracted (`make core-netlist`), with its buses' resistance in
+its netlist and their estimated inductance at its pins (cell `core_bus`);
+every other block is its schematic, with wire loads estimated with
+`cparasitic`. The model rows come from the Verilog-A model and the flow rows
+from the routed layout of `cupel_ctrl`. Every bench feeds vcc and vddd through
+100 pH and 0.3 ohm of supply route, and heats every HBT by its own
+dissipation (static electrothermal point, see "Self-heating"); a transient
+takes the point of its operating point. Each figure is the worst over the four
+locked corners and the mismatch samples that its row asks for. Only a
+`SIGNOFF PASS` is signed off, and while `signoff/pending` holds a row the
 verdict is at best `SIGNOFF OPEN`.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| rms phase error, 90 to 100 GHz | at most 8 deg | 3.83 deg | slow_cold, sample 4 (3.40 deg at typical, nominal) |
-| rms gain error, 90 to 100 GHz | at most 1.2 dB | 0.32 dB | fast_cold, sample 4 |
-| mean gain at 94 GHz | at least 0 dB | 2.23 dB | slow_hot, sample 3 (up to 15.58 dB at fast_cold) |
+| rms phase error, 90 to 100 GHz | at most 8 deg | 2.02 deg | slow_cold, sample 2 (1.04 deg at typical, nominal) |
+| rms gain error, 90 to 100 GHz | at most 1.2 dB | 0.29 dB | fast_cold, sample 3 |
+| mean gain at 94 GHz | at least 0 dB | 5.17 dB | slow_hot, sample 1 (up to 21.14 dB at fast_cold) |
 | input S11, 90 to 100 GHz | at most -6 dB | -9.0 dB | fast_cold, sample 1 |
-| noise figure at 94 GHz, state mean | at most 11 dB | 8.11 dB | slow_hot, sample 3 |
-| test-mode phases against AC, four states | within 6 deg rms | 4.55 deg | slow_hot, sample 3 (1.09 to 2.27 deg at the other corners) |
+| noise figure at 94 GHz, state mean | at most 11 dB | 8.77 dB | slow_hot, sample 1 |
+| test-mode phases against AC, four states | within 6 deg rms | 6.53 deg, missed (pending) | slow_cold, sample 1 (1.49 deg at best) |
 | supply power, detector off | at most 100 mW | 64.4 mW | typical, from the function transient |
 | function, 16 states in transient | 16 | 16 | every corner |
 | LNA stability, least mu, 1 to 300 GHz | at least 1 | 1.174 | fast_cold |
-| model against transistors, rms phase error at 94 GHz | within 1.5 deg | 0.22 deg | slow_cold (0.03 to 0.15 deg at the other corners), model |
+| model against transistors, rms phase error at 94 GHz | within 1.5 deg | 0.65 deg | fast_cold, model |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus |
-| flow setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.14 ns, 0.10 ns | routed layout |
+| flow setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.06 ns, 0.10 ns | routed layout |
 | flow routing and antenna violations | 0 | 0 | routed layout |
-| input P1dB (stretch) | at least -25 dBm | -23.7 dBm | typical |
-| rms phase error at typical (stretch) | at most 5 deg | 3.40 deg | typical, nominal |
+| input P1dB (stretch) | at least -25 dBm | -23.3 dBm | typical |
+| rms phase error at typical (stretch) | at most 5 deg | 1.04 deg | typical, nominal |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| largest HBT Vce, detector off and on | at most 1.5 V | 1.418 V | slow_hot |
+| least mu with the supply route from 0 to 1 nH and 0 to 40 pH at each decoupling | at least 1.15 | 1.173 | fast_cold |
+| LNA least mu, margin | at least 1.15 | 1.174 | fast_cold |
+| largest HBT Vce, detector off and on | at most 1.5 V | 1.404 V | slow_hot |
 | reverse Vbe of any HBT | at most 1 V | 0 V | every corner |
-| level-shifter delay, vcc at both ends | at most 0.5 ns | 0.421 ns | slow_hot |
+| level-shifter delay, vcc at both ends | at most 0.5 ns | 0.450 ns | slow_cold (no back-feed into vddd at any corner) |
 | LNA interstage encirclements | 0 | 0 | every corner |
 | drive run-length check | at most 0.2 dB | 0.004 dB | typical |
-| I/Q quadrature error, with and without the reference load | at most 3 deg | 1.16 deg | slow_hot |
-| I/Q amplitude imbalance | at most 0.4 dB | 0.089 dB | fast_cold |
-| mean gain over its typical nominal (9.47 dB) + 6 dB | at most 15.47 dB | 15.58 dB, missed | fast_cold, sample 4 (pending) |
-| LNA least mu, margin | at least 1.15 | 1.174 | fast_cold |
+| I/Q quadrature error, three code pairs, with and without the reference load | at most 3 deg | 2.87 deg | fast_cold |
+| I/Q amplitude imbalance, the same | at most 0.4 dB | 0.47 dB, missed (pending) | fast_cold, at I = 3, Q = 7 |
+| mean gain above its typical nominal (14.06 dB) | at most 6 dB | 7.08 dB, missed (pending) | fast_cold, sample 1 |
 | LNA input match with the real load | at most -6 dB | -9.9 dB | fast_cold |
-| test-mode zero-code feedthrough, share of a state | at most 2 % | 1.83 % | slow_hot, sample 1 |
-| test-mode zero-code drift, share of a state reading | at most 1 % | 10.4 %, missed | slow_hot, sample 1 (0.13 to 0.81 % at the other corners) (pending) |
+| test-mode zero-code feedthrough, share of a state | at most 2 % | 1.21 % | slow_hot, sample 2 |
+| test-mode zero-code drift, share of a state reading | at most 1 % | 1.11 %, missed (pending) | slow_hot, sample 1 |
 | squarer common-mode error | at most 1 % | 0.27 % | slow_cold |
 | squarer square-law error at 18 mV | at most 1 % | 0.049 % | slow_cold |
 | detector filter time constant | at most 100 ps | 75 ps | slow_hot |
 | detector settling | at most 1.6 ns | 370 ps | slow_hot |
-| model's own rms phase error, 90 to 100 GHz | at most 8 deg | 3.68 deg | slow_cold, model |
-| core alone, extracted, rms phase error (`signoff/vmcore.toml`) | at most 8 deg | 4.49 deg | fast_cold, sample 5 |
+| model's own rms phase error, 90 to 100 GHz | at most 8 deg | 2.51 deg | slow_cold, model |
 
-Self-heating is off on every HBT (see "Operating point of the whole circuit"
-in `doc/failures.rst`); in the LNA's own bench that makes the gain 0.14 to
-0.43 dB and the noise figure 0.06 to 0.2 dB better than with it on. Two
-project rows are missed and stay on the pending list with three recorded
-attempts each: the mean gain at fast_cold's worst sample is 0.11 dB over its
-bound, and at slow_hot the test-mode readings are still settling from the code
-changes in two of three samples. The reference cells' warming in test mode is
-a record outside CI (`make testmode-warming`): with their self-heating on, the
-nominal test-mode error is 1.76 degrees at typical and 3.37 at slow_hot, and
-the cause, an operating-point asymmetry between the I and Q references, is not
-found yet (design failure "Reference cells' self-heating in test mode"). The
-crossed corners of `doc/corners.rst` missed no row.
+The hottest HBT runs 15 to 31 K above ambient (an LNA amplifier, states
+bench). The kit ties the transit time to the circuit temperature, so the LNA
+bench bounds what that leaves out: with the whole bench raised by the hottest
+rise, the LNA loses at most 0.32 dB of gain and gains 0.30 dB of noise figure
+(slow_hot), inside the margins of the mean-gain and noise rows. In the test
+mode and the function transient, a code change's heating still to come at the
+reading window is at most 9.2 K for a modulator device.
+
+Four project and specification rows stand on the pending list with their
+figures. The test-mode row misses at slow_cold in one sample: since the compact
+core the states are about 5 dB larger against the reference cells, which sum
+into the output outside the core, and the test mode's levels are reworked
+next. The I/Q imbalance grew with the core's bus inductance, the mean-gain
+spread with the compact core and the retuned network, and the zero-code drift
+is 1.11 percent against 1. The specification's all-pass I/Q generator and the
+core's 2 dB are pending as parts not built, and the core's bus inductance
+stands outside its drawn netlist because signoff takes only kit devices, R and
+C there (a `tool:` row).
 
 ## Running it
 
@@ -215,10 +223,18 @@ bench raised by that rise, as a bound (`gain_hot_loss_db`, `nf_hot_rise_db`).
 ## The drawn core
 
 `layout/vmcore.py` draws `vmcore` (both quads with their dump pairs and both
-DACs) from the kit's PCells in common centroid, 24,536 um2, and `signoff run
-signoff/vmcore.toml` checks DRC, LVS and the extracted core's 16-state row at
-every corner with five samples. The whole-circuit benches read the extracted
-core (`make core-netlist`) and every other block's schematic.
+DACs) from the kit's PCells, 34,982 um2. Each axis is a 3 by 8 array of HBTs
+fed at its centre, the two quads sit side by side under the output feeds,
+which are mirror images of each other, and the two DACs' units form one
+interleaved common-centroid array. The tail, gnd and vcc wiring is drawn to
+the kit's DC current-density limits. `signoff run signoff/vmcore.toml` checks
+DRC, LVS and the extracted core's 16-state row at every corner with five
+samples. `make core-netlist` prints the extracted capacitance on each output
+(21.8 and 22.0 fF) and tap (17.6 to 17.7 fF) and the bus segments it adds. The
+whole-circuit benches read the extracted core and every other block's
+schematic. The drawn core still costs about 3.9 dB of mean gain against the
+schematic core at typical (`make core-gain`), against the 2 dB aimed at
+(design failure "Compact core").
 
 ![vmcore layout](doc/plots/vmcore.png)
 
@@ -258,23 +274,17 @@ violations from the flow's reports.
 
 ## Run time
 
-The closing `.ci/run` on a clean clone of commit 7525642, with an empty HOME,
-took 26 minutes 46 seconds of wall clock and 177 CPU minutes (174.9 user, 2.1
-system) on 8 cores, with the model and flow benches and the model's planted
-fault in it. A second run, of commit c42b7d3 (a change to the model fit that
-keeps its output), gave the same figures in 27 minutes 43 seconds and 185 CPU
-minutes (182.7 user, 2.2 system). Most of it is the twelve test-mode runs (three 16.6 ns transients
-and one AC run each, 448 to 619 CPU seconds of ngspice a run; one ran a
-transient a second time with KLU), the twenty `states` and twenty `noise`
-runs, and the four function runs. The model bench takes 55 to 78 CPU seconds
-of ngspice a corner and the flow about 3 minutes on one thread. On a 2-core
-machine that is about 89 to 93 minutes, inside CI's 120 minutes. The run before the
-model and flow were added took 198 CPU minutes; the noise bench's post script
-then spent 24 of them grouping noise contributions by a quadratic search,
-which is now a lookup (48 s to 1 s a run). The earlier CI took 343 CPU
-minutes; what brought it down: the test-mode AC points share one ngspice run,
-the kit's inverters replace the buffers after the bridges, the level shifters
-have 8 devices where they had 16, the transients save only the nodes they
-measure, the circuit faults aim at short benches, and the operating point comes
-from gmin stepping in every state where a transient fallback had taken up to a
-minute a state.
+The whole of CI is over its budget of 200 CPU minutes. A clean-clone `.ci/run`
+of commit 006fd90, alone on an 8-core machine with an empty HOME, took 36
+minutes 59 seconds of wall clock and 256.1 CPU minutes (251.7 user, 4.4
+system) for `signoff run signoff/cupel.toml` with its faults, and stopped
+there on a test-mode row that was not yet on the pending list, so the core's
+own configuration (about 15 CPU minutes) was not in it. On a 2-core machine
+that is about 135 minutes, over CI's 120. The twelve test-mode runs take 136
+CPU minutes of it (ngspice time, three 16.6 ns transients, three held-logic
+runs for the self-heating point and one AC run each), against about 108 before
+the decoupling, the supply route, the compact core and the level shifters'
+ninth device, and the four function runs 26. The self-heating costs each state
+of the states and noise benches one operating point more in the first state
+and a prediction from the codes after it, about 8 CPU seconds a run. CLOSING_RUN
+
