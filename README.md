@@ -220,6 +220,14 @@ device's rise. The kit ties the transit time to the circuit temperature, not
 to dtemp, so the LNA bench repeats its gain and noise figure with the whole
 bench raised by that rise, as a bound (`gain_hot_loss_db`, `nf_hot_rise_db`).
 
+`make selft` was run once, at typical with nominal devices, on commit 69dec8e
+(before the compact core, the mirrored feeds and the new code table). With
+`selft=1` on every HBT the operating point was found in all three transient
+benches: the function bench read 16 of 16 states and 64.4 mW, the drive bench
+an input P1dB of -23.4 dBm, and the test mode 8.95 degrees rms with the
+reference at 0.08 of a state, where the static point gave 0.28. That gap was
+not examined further, and the record has not been run on the present circuit.
+
 ## The drawn core
 
 `layout/vmcore.py` draws `vmcore` (both quads with their dump pairs and both
