@@ -225,7 +225,8 @@ bench raised by that rise, as a bound (`gain_hot_loss_db`, `nf_hot_rise_db`).
 `selft=1` on every HBT the operating point was found in all three transient
 benches: the function bench read 16 of 16 states and 64.4 mW, the drive bench
 an input P1dB of -23.4 dBm, and the test mode 8.95 degrees rms with the
-reference at 0.08 of a state, where the static point gave 0.28. That gap was
+reference at 0.08 of a state, where the static point had given 0.28 on the
+circuit before the I/Q network was rebuilt. That gap was
 not examined further, and the record has not been run on the present circuit.
 
 ## The drawn core
