@@ -295,5 +295,12 @@ runs for the self-heating point and one AC run each), against about 108 before
 the decoupling, the supply route, the compact core and the level shifters'
 ninth device, and the four function runs 26. The self-heating costs each state
 of the states and noise benches one operating point more in the first state
-and a prediction from the codes after it, about 8 CPU seconds a run. CLOSING_RUN
+and a prediction from the codes after it, about 8 CPU seconds a run.
+
+The closing run, of commit 25f475c, ended SIGNOFF OPEN for `cupel` (every
+failing row on the pending list) and SIGNOFF PASS for `vmcore`, in 46 minutes
+53 seconds of wall clock and 277.8 CPU minutes (271.8 user, 6.0 system) on 8
+cores. Its CPU figure is high because the README's commands were run on
+another clean clone on the same machine at the same time. The test mode is
+reworked next, and its transients are where the time has to come from.
 
