@@ -47,10 +47,11 @@ In normal mode ``test_en`` is low, so ``det_en`` is low and the detector and
 both reference tails are off. ``cupel_ctrl`` samples ``state[3:0]`` at each
 rising edge of ``clk`` and drives the registered DAC bits from its code table.
 Each code is a signed magnitude (``i_mag`` with ``i_neg``, ``q_mag`` with
-``q_neg``). The codes were chosen from the quad's simulated transconductance
-against tail current at 94 GHz, because a bipolar pair's transconductance is
-not proportional to its current. State k has a nominal phase of k times 22.5
-degrees.
+``q_neg``). The codes were chosen from a simulated map of the whole circuit
+at every signed (I, Q) code pair at the typical corner (``make codemap``),
+because a bipolar pair's transconductance is not proportional to its current
+and the I and Q quads do not superpose exactly. State k has a nominal phase of
+k times 22.5 degrees.
 
 .. list-table:: Code table of ``cupel_ctrl``
    :header-rows: 1
@@ -75,38 +76,38 @@ degrees.
      - 15
    * - I code
      - +7
-     - +5
-     - +3
-     - +1
-     - -1
+     - +7
+     - +4
+     - +2
+     - 0
+     - -2
      - -4
      - -6
      - -7
      - -7
-     - -5
-     - -3
-     - -1
-     - +1
+     - -4
+     - -2
+     - 0
+     - +2
      - +4
-     - +6
      - +7
    * - Q code
-     - +1
+     - 0
+     - +2
      - +4
      - +6
      - +7
      - +7
-     - +5
-     - +3
-     - +1
-     - -1
+     - +4
+     - +2
+     - 0
+     - -2
      - -4
      - -6
      - -7
      - -7
-     - -5
-     - -3
-     - -1
+     - -4
+     - -2
 
 The normal-mode rows (``states``, ``noise``, ``function`` and ``drive``
 benches) are taken with ``det_en`` low and ``refsel`` at 00. The reference
