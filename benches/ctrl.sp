@@ -2,6 +2,10 @@ cupel_ctrl co-simulation, test-mode sequence with quadrants high
 .include ctrl_cosim.inc
 .include $ROOT/benches/codetable.inc
 
+* The output stage's delays and edges as cupel.ctrlstage measured them at slow_cold. This
+* bench checks only the sequence, so it takes the slowest corner's at every corner.
+.param stage_rise=0.40n stage_fall=0.43n stage_latency=2p stage_rise_ramp=158p stage_fall_ramp=84p
+
 .include $ROOT/benches/route.inc
 vddd vddd_source 0 {vddd}
 xroute_vddd vddd_source vddd supply_route
@@ -20,16 +24,17 @@ xlogic clk rst_n state3 state2 state1 state0 test_en quadrants
 + i_neg i_mag2 i_mag1 i_mag0 q_neg q_mag2 q_mag1 q_mag0 det_en done
 + reading4 reading3 reading2 reading1 reading0 vddd 0 cupel_logic
 
-* level-shifter input load on each buffer
-cload_i_neg i_neg 0 5f
-cload_i_mag2 i_mag2 0 5f
-cload_i_mag1 i_mag1 0 5f
-cload_i_mag0 i_mag0 0 5f
-cload_q_neg q_neg 0 5f
-cload_q_mag2 q_mag2 0 5f
-cload_q_mag1 q_mag1 0 5f
-cload_q_mag0 q_mag0 0 5f
-cload_det_en det_en 0 5f
+* pin loads: the kit buffer at each DAC input of cupel, its inverter at det_en, a tester's
+* probe on done and reading
+cload_i_neg i_neg 0 8.6f
+cload_i_mag2 i_mag2 0 8.6f
+cload_i_mag1 i_mag1 0 8.6f
+cload_i_mag0 i_mag0 0 8.6f
+cload_q_neg q_neg 0 8.6f
+cload_q_mag2 q_mag2 0 8.6f
+cload_q_mag1 q_mag1 0 8.6f
+cload_q_mag0 q_mag0 0 8.6f
+cload_det_en det_en 0 2.9f
 cload_done done 0 5f
 cload_reading4 reading4 0 5f
 cload_reading3 reading3 0 5f

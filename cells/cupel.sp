@@ -33,15 +33,17 @@ xdec_i sel_i refsel1 refsel0 vddd gnd sg13g2_nor2b_1
 xdec_q sel_q refsel0 refsel1 vddd gnd sg13g2_nor2b_1
 xdec_en det_en_b det_en vddd gnd sg13g2_inv_1
 
-* level shifters to vcc
-xls_i_mag2 i_mag2 i_mag2_h i_mag2_hb vddd vcc gnd levelshift
-xls_i_mag1 i_mag1 i_mag1_h i_mag1_hb vddd vcc gnd levelshift
-xls_i_mag0 i_mag0 i_mag0_h i_mag0_hb vddd vcc gnd levelshift
-xls_i_neg i_neg i_neg_h i_neg_hb vddd vcc gnd levelshift
-xls_q_mag2 q_mag2 q_mag2_h q_mag2_hb vddd vcc gnd levelshift
-xls_q_mag1 q_mag1 q_mag1_h q_mag1_hb vddd vcc gnd levelshift
-xls_q_mag0 q_mag0 q_mag0_h q_mag0_hb vddd vcc gnd levelshift
-xls_q_neg q_neg q_neg_h q_neg_hb vddd vcc gnd levelshift
+* DAC inputs, each a kit buffer on vddd into its level shifter
+xls_i_mag2 i_mag2 i_mag2_h i_mag2_hb vddd vcc gnd dacpin
+xls_i_mag1 i_mag1 i_mag1_h i_mag1_hb vddd vcc gnd dacpin
+xls_i_mag0 i_mag0 i_mag0_h i_mag0_hb vddd vcc gnd dacpin
+xls_i_neg i_neg i_neg_h i_neg_hb vddd vcc gnd dacpin
+xls_q_mag2 q_mag2 q_mag2_h q_mag2_hb vddd vcc gnd dacpin
+xls_q_mag1 q_mag1 q_mag1_h q_mag1_hb vddd vcc gnd dacpin
+xls_q_mag0 q_mag0 q_mag0_h q_mag0_hb vddd vcc gnd dacpin
+xls_q_neg q_neg q_neg_h q_neg_hb vddd vcc gnd dacpin
+
+* reference selects, which need no speed
 xls_sel_i sel_i sel_i_h sel_i_hb vddd vcc gnd levelshift_static
 xls_sel_q sel_q sel_q_h sel_q_hb vddd vcc gnd levelshift_static
 
@@ -68,3 +70,12 @@ lbus_in core_in in 3.25p
 lbus_qp core_qp qp 3.25p
 lbus_qn core_qn qn 3.25p
 .ends core_bus
+
+* One DAC input. The shifter's input is 128 um of gate, about 128 fF, which a logic
+* output stage sized for a pin takes about 1 ns to swing at the slow corners, so a
+* kit buffer on vddd drives it and the pin shows the buffer's 8 fF.
+.subckt dacpin in out outb vddd vcc gnd
+xdrive drive in vddd gnd sg13g2_buf_8
+xw_drive drive gnd cparasitic c=2f
+xls drive out outb vddd vcc gnd levelshift
+.ends dacpin

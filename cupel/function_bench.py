@@ -3,7 +3,7 @@
 import resource
 import sys
 
-from cupel import function, testmode, thermal
+from cupel import ctrlstage, function, testmode, thermal
 from cupel.data import DataError, print_figure
 from cupel.model import block_deck, echoed
 
@@ -21,7 +21,9 @@ def main():
         sys.exit(f"function: {missing} is not set")
 
     try:
-        deck = block_deck(BODY.read_text(), header, netlist, stdcells)
+        stage = ctrlstage.run(folder, header, netlist, stdcells)
+        title, rest = block_deck(BODY.read_text(), header, netlist, stdcells).split("\n", 1)
+        deck = f"{title}\n{ctrlstage.params(stage)}\n{rest}"
         if deck.count(TRANSIENT) != 1:
             raise DataError(f"{BODY.name}: '{TRANSIENT}' found {deck.count(TRANSIENT)} times, expected once")
         point, found, rises = testmode.thermal_point(folder, "function", deck)
@@ -30,6 +32,7 @@ def main():
     except DataError as error:
         sys.exit(f"function: {error}")
 
+    print(ctrlstage.describe(stage))
     if thermal.kit_heated(found):
         print("# thermal: the kit's self-heating, selft=1 on every HBT")
     else:

@@ -13,7 +13,7 @@ import resource
 import subprocess
 import sys
 
-from cupel import codetable, recover, thermal
+from cupel import codetable, ctrlstage, recover, thermal
 from cupel.data import DataError, print_figure, read_columns
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -52,13 +52,13 @@ wrdata {output} detector code
 # The AC points need no logic (it is held in reset), so they share one ngspice run.
 # d_cosim cannot restart Icarus after a reset, and a transient operating point after
 # one hung in one mismatch sample, so in this run the logic's instance is
-# replaced by its reset state: every output low through the on-resistance of a
-# kit inverter's pull-down.
+# replaced by its reset state: every output low through about the on-resistance of
+# the kit port buffer's pull-down.
 LOGIC_INSTANCE = re.compile(r"^(\+.*\s)cupel_logic$", re.M)
 LOGIC_HELD = """.subckt cupel_logic_held clk rst_n state3 state2 state1 state0 test_en quadrants
 + i_neg i_mag2 i_mag1 i_mag0 q_neg q_mag2 q_mag1 q_mag0 det_en done
 + reading4 reading3 reading2 reading1 reading0 vddd vss
-.param r_low=300
+.param r_low=2k
 r_i_neg i_neg vss {r_low}
 r_i_mag2 i_mag2 vss {r_low}
 r_i_mag1 i_mag1 vss {r_low}
@@ -143,7 +143,7 @@ def simulate(folder, name, text, runner=subprocess.run):
     raise DataError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
 
 
-def ac_deck(body, header, netlist, stdcells, runs):
+def ac_deck(body, header, netlist, stdcells, runs, stage):
     """One deck for the AC points, (name, reference setting, state) each, with the logic held in reset."""
     try:
         table = codetable.parse(codetable.RTL.read_text())
@@ -152,7 +152,7 @@ def ac_deck(body, header, netlist, stdcells, runs):
     cases = "".join(AC_CASE.format(setting=setting, state=state, output=f"{name}.dat", root=ROOT,
                                    codes="0 0" if state == ZERO_CODES else " ".join(map(str, table[state])))
                     for name, setting, state in runs)
-    params = f".param ref_setting=0 ac_run=1 state={runs[0][2]} warm_up=0"
+    params = f".param ref_setting=0 ac_run=1 state={runs[0][2]} warm_up=0\n{ctrlstage.params(stage)}"
     setup = THERMAL_SETUP.format(root=ROOT, analysis=" --analysis")
     control = (f"{LOGIC_HELD}.control\nset num_threads=1\n{OPTRAN_OFF}{setup}"
                f"set thermal_analysis = ( ac lin 1 94e9 94e9 )\n{cases}.endc\n")
@@ -210,9 +210,10 @@ def main():
 
     retries = 0
     try:
+        stage = ctrlstage.run(folder, header, netlist, stdcells)
         rise, settle_tail, kit = 0.0, 0.0, False
         for setting, value in SETTINGS.items():
-            params = f".param ref_setting={value} ac_run=0 state=0 warm_up={warm_up:g}"
+            params = f".param ref_setting={value} ac_run=0 state=0 warm_up={warm_up:g}\n{ctrlstage.params(stage)}"
             name = f"testmode_{setting}"
             control = TRANSIENT.format(stop=f"{STOP_NS + warm_up:g}", output=f"{name}.dat", point="{point}")
             deck = compose(body, header, netlist, stdcells, params, control)
@@ -224,12 +225,13 @@ def main():
         runs = [(f"testmode_ac_{k}", 0, state) for k, state in enumerate(AC_STATES)]
         # both codes at zero: the feedthrough, and each reference on its own
         runs += [(f"testmode_ac_zero_{setting}", value, ZERO_CODES) for setting, value in SETTINGS.items()]
-        retries += simulate(folder, "testmode_ac", ac_deck(body, header, netlist, stdcells, runs))
+        retries += simulate(folder, "testmode_ac", ac_deck(body, header, netlist, stdcells, runs, stage))
 
         result = recover.figures(folder, len(AC_STATES))
     except DataError as error:
         sys.exit(f"testmode: {error}")
 
+    print(ctrlstage.describe(stage))
     if warm_up:
         print_figure("warm_up_ns", warm_up, unit_digits=1)
     if kit:

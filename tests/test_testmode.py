@@ -4,14 +4,15 @@ import pathlib
 
 import pytest
 
-from cupel import testmode
+from cupel import ctrlstage, testmode
 from cupel.data import DataError
 
 RUNS = [("testmode_ac_0", 0, 1), ("testmode_ac_zero_i", 1, -1)]
+STAGE = ctrlstage.Stage(0.48e-9, 0.47e-9, 130e-12, 85e-12)
 
 
 def deck(body):
-    return testmode.ac_deck(body, "header.spice", "cells.spice", "stdcells.spice", RUNS)
+    return testmode.ac_deck(body, "header.spice", "cells.spice", "stdcells.spice", RUNS, STAGE)
 
 
 def test_logic_instance_replaced_once():
@@ -27,6 +28,8 @@ def test_logic_instance_replaced_once():
     assert text.count("alterparam state = -1") == 1
     assert "wrdata testmode_ac_0.dat gain" in text
     assert ".param ref_setting=0 ac_run=1 state=1" in text
+    # the logic's models read the output stage's delays, so the held deck carries them too
+    assert ctrlstage.params(STAGE) in text
 
 
 def test_body_without_logic_fails():
