@@ -29,8 +29,8 @@ Block diagram
 
    iref (PTAT) --> bias mirrors
 
-   i_mag, i_neg, q_mag, q_neg --> level shifters to vcc --> [DAC I] [DAC Q]
-                                        sg13_hv unit cells, current steering, sign switches
+   i_mag, i_neg, q_mag, q_neg --> kit buffers --> level shifters to vcc --> [DAC I] [DAC Q]
+                                                       sg13_hv unit cells, current steering, sign switches
    refsel[1:0] --> kit gates --> level shifters to vcc --> reference-cell steering
    det_en --> kit inverter --> detector and reference-tail bias
 
@@ -144,7 +144,11 @@ Pins
    * - ``i_mag[2:0]``, ``i_neg``, ``q_mag[2:0]``, ``q_neg``
      - in
      - vddd logic
-     - DAC magnitudes and signs
+     - DAC magnitudes and signs. Each pin is the input of an ``sg13g2_buf_8``
+       (8.6 fF at typical, from the kit's Liberty), which drives the level
+       shifter's 128 fF. Any kit cell drives the pin; ``cupel_ctrl`` drives
+       each through an ``sg13g2_buf_4`` port buffer over about 50 um of route,
+       18 fF in all.
    * - ``refsel[1:0]``
      - in
      - vddd logic
@@ -152,7 +156,8 @@ Pins
    * - ``det_en``
      - in
      - vddd logic
-     - detector and reference-cell bias
+     - detector and reference-cell bias; the input of an ``sg13g2_inv_1``
+       (2.9 fF)
    * - ``vcc``
      - supply
      -

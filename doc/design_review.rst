@@ -398,3 +398,9 @@ its rework; their runs do not exist yet, and each stands on the pending list.
        against its own point, and the LNA's are iterated once.
      - CPU minutes and wall clock of the clean-clone CI run, in the README.
        Exists.
+   * - DR35
+     - The DAC pins' 128 fF shifter inputs had no driver. The benches drove
+       them from kit x4 cells behind ideal edges.
+     - serious
+     - A kit buffer at each DAC input; real pin load in the flow.
+     - ``dacpath``, row ``dac_window_error``, missed, pending.

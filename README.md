@@ -36,7 +36,8 @@ dissipation (see "Self-heating" below).
                                                                                    + common-mode replica
                                                                                    + RC filter] --> detp/detn
  iref (PTAT) --> bias mirrors     [DAC I][DAC Q] sg13_hv, current steering, sign commutation
- clk, rst_n, state[3:0], test_en, quadrants --> cupel_ctrl --> kit inverters --> level shifters --> DAC bits, refsel
+ clk, rst_n, state[3:0], test_en, quadrants --> cupel_ctrl --> DAC pins --> kit buffers (sg13g2_buf_8) --> level shifters --> DAC bits
+ refsel[1:0] --> kit gates --> level shifters --> reference cells
 ```
 
 ## Results
@@ -176,15 +177,16 @@ what the tests need and runs `make check`.
 |---|---|---|
 | `states` | one instance stepped through the 16 states, AC from 90 to 100 GHz in 1 GHz steps | `rms_phase_deg`, `rms_gain_db`, `mean_gain_db`, `s11_db` |
 | `noise` | .noise at 94 GHz for each state, 290 K source, noiseless load | `nf_db` and each block's share |
-| `function` | a held-logic run for the operating point's self-heating, then a 34.5 ns transient of the whole circuit with the control logic in Icarus stepping all 16 states (a command, `cupel/function_bench.py`) | `states_ok`, `power_mw`, `quad_thermal_tail_k` |
-| `testmode` | for each reference setting (off, I, Q) a held-logic run for the operating point's self-heating and a 16.6 ns transient at -42 dBm with the sequencer in quadrants mode, then one run of AC points of the same four states and of the zero code with each reference | `phase_rms_deg`, `zero_drift_pct`, `feedthrough_pct`, `quad_thermal_tail_k` |
+| `function` | the logic's output stage at the corner, a held-logic run for the operating point's self-heating, then a 34.5 ns transient of the whole circuit with the control logic in Icarus stepping all 16 states (a command, `cupel/function_bench.py`) | `states_ok`, `power_mw`, `quad_thermal_tail_k` |
+| `testmode` | the logic's output stage at the corner, then for each reference setting (off, I, Q) a held-logic run for the operating point's self-heating and a 16.6 ns transient at -42 dBm with the sequencer in quadrants mode, then one run of AC points of the same four states and of the zero code with each reference | `phase_rms_deg`, `zero_drift_pct`, `feedthrough_pct`, `quad_thermal_tail_k` |
+| `dacpath` | the logic's output stage at the corner, then two DAC pins driven through it into their kit buffers, level shifters and the extracted core, vcc at both ends (a command, `cupel/dacpath.py`) | `window_error_pct`, `dac_settle_ns`, `shifter_arrival_ns` |
 | `drive` | eight input levels, each its own 3 ns transient, and one level again at 6 ns | `p1db_dbm`, `length_check_db` |
 | `stability` | LNA two-port from 1 to 300 GHz with its decoupling and the balun's centre tap on the core's bias network; the supply route swept from 0 to 1 nH, then 0 to 40 pH between each LNA load's supply end and its decoupling; the interstage reflection product | `mu_min`, `mu_supply_min`, `interstage_encirclements` |
 | `dc` | operating points with the detector off and on for each reference | `vce_max_v`, `vbe_reverse_max_v`, `vm_vcb_min_v` |
 | `detector` | the detector block: reference against feedthrough, tap loads, filter, square law at 18 mV, common-mode error, settling | `cm_error_pct`, `square_law_error_pct`, `filter_tau_ps`, `settle_ps` |
 | `gtable`, `iqgen`, `levelshift`, `lna` | block benches that project rows use | code-table ratios, quadrature at three code pairs, shifter delay and vddd back-feed, LNA match and its hot-transit-time bound |
 | `core` | the drawn core alone, extracted, 16 states (`signoff/vmcore.toml`) | `rms_phase_deg` |
-| `ctrl` | the logic's outputs through the kit inverters, for design work | printed by `signoff sim` |
+| `ctrl` | the logic's test-mode sequence at its pins, for design work | printed by `signoff sim` |
 | `logic` | Icarus self-checking bench and reset test of `cupel_ctrl` | `failures`, `reset_unknowns` |
 | `model` | block runs (front end at every code, each quad at every code and sign, reference cells, detector), the fit, OpenVAF, the model's 16 states from 90 to 100 GHz and its 16-state test mode, and the transistors' 16 states at 94 GHz | `agreement_deg`, `rms_phase_deg`, `testmode_rms_deg` |
 | `flow` | `cupel_ctrl` through the stock OpenROAD flow at the slow and fast Liberty corners with a 5 % derate, to a routed layout | `setup_slack_ns`, `hold_slack_ns`, `route_violations` |
@@ -196,6 +198,18 @@ bench is a command (`cupel/testmode.py`) rather than a plain deck, because
 d_cosim cannot restart Icarus for a second analysis in one ngspice session. It
 runs each transient as its own ngspice run of the same netlist and seed, and
 the AC points in one more run with the logic's instance held in reset.
+
+The transient benches drive `cupel`'s DAC pins as the routed `cupel_ctrl`
+does. Its clock tree and each DAC bit's register are simulated on transistors
+at the run's corner and sample (`benches/ctrl_stage.sp`), and the whole-circuit
+transients take the register's delay after the clock pin and its edge from
+that run, behind the co-simulated logic, and drive each pin through the kit
+port buffer (`sg13g2_buf_4`) and 9 fF of route. The registers themselves
+would triple the devices of a whole-circuit transient. The `dacpath` bench
+drives two pins this way into their kit buffers and level shifters and the
+extracted core, and prints when each code change reaches the shifter's output
+and the DAC current, against the reading window, which opens 1.6 ns after the
+clock edge.
 
 Every deck runs with a 10 nS shunt on each node and dynamic gmin steps of 2,
 and with ngspice's transient operating-point fallback switched off, so an
