@@ -72,10 +72,14 @@ lbus_qn core_qn qn 3.25p
 .ends core_bus
 
 * One DAC input. The shifter's input is 128 um of gate, about 128 fF, which a logic
-* output stage sized for a pin takes about 1 ns to swing at the slow corners, so a
-* kit buffer on vddd drives it and the pin shows the buffer's 8 fF.
+* port buffer sized for a pin takes about 1 ns to swing at the slow corners, so a
+* kit buffer on vddd drives it and the pin shows the buffer's 8.6 fF.
 .subckt dacpin in out outb vddd vcc gnd
 xdrive drive in vddd gnd sg13g2_buf_8
 xw_drive drive gnd cparasitic c=2f
+* Holds the shifter's input low while vddd is down, so that its latch comes up
+* with the code at zero. In the whole circuit's operating point without it, gmin
+* and source stepping failed in one state of one mismatch sample at slow_hot.
+xhold drive gnd gnd rhigh w=0.5u l=50u $ 148 kohm, 8 uA with the input high
 xls drive out outb vddd vcc gnd levelshift
 .ends dacpin

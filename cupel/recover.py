@@ -15,6 +15,10 @@ from cupel.tone import mean_value
 SETTINGS = ("off", "i", "q")
 
 
+class Unrecoverable(DataError):
+    """Readings that are whole and finite but from which no phase follows."""
+
+
 def readings(times, values, start, period, window, count):
     """Mean of each period's last `window` seconds, for `count` periods from `start`."""
     if window <= 0 or window > period:
@@ -47,12 +51,12 @@ def cross_terms(off, ref_i, ref_q):
     power_i = ref_i[0] - off[0]
     power_q = ref_q[0] - off[0]
     if power_i <= 0 or power_q <= 0:
-        raise DataError(f"reference-alone readings not above the off reading (I {power_i:g}, Q {power_q:g})")
+        raise Unrecoverable(f"reference-alone readings not above the off reading (I {power_i:g}, Q {power_q:g})")
     x, y, m = [], [], []
     for k in range(1, len(off) - 1):
         own = off[k] - off[0]
         if own <= 0:
-            raise DataError(f"state reading {k} is not above the zero-code reading")
+            raise Unrecoverable(f"state reading {k} is not above the zero-code reading")
         x.append((ref_i[k] - ref_i[0]) - own)
         y.append((ref_q[k] - ref_q[0]) - own)
         m.append(own)
@@ -90,7 +94,7 @@ def fit_circle(a, b, u, w, iterations=50):
         dy = [bk - bias_q * wk for bk, wk in zip(b, w)]
         dist = [math.hypot(px, py) for px, py in zip(dx, dy)]
         if min(dist) == 0:
-            raise DataError("a state sits on the fitted centre")
+            raise Unrecoverable("a state sits on the fitted centre")
         residual = numpy.array([d - radius for d in dist])
         jacobian = numpy.array([[-px * uk / d, -py * wk / d, -1.0]
                                 for px, py, uk, wk, d in zip(dx, dy, u, w, dist)])
@@ -116,7 +120,7 @@ def recover(off, ref_i, ref_q, fit=True):
     for k, (ak, bk, uk, wk) in enumerate(zip(a, b, u, w), start=1):
         px, py = ak - bias_i * uk, bk - bias_q * wk
         if px == 0 and py == 0:
-            raise DataError(f"state reading {k} gives a zero vector")
+            raise Unrecoverable(f"state reading {k} gives a zero vector")
         phases.append(math.atan2(py, px))
     require_finite([bias_i, bias_q, radius], "bias fit")
     return [wrap_deg(math.degrees(p - phases[0])) for p in phases], bias_i, bias_q, radius
@@ -210,6 +214,9 @@ def check_steps(times, codes, start, period, count):
 def figures(folder, states, period=2e-9, window=0.4e-9):
     """Every test-mode figure from a run folder, in print order.
 
+    Where the readings give no phase, the recovered figures are left out and
+    recovery_failed says why, so that their rows fail while the AC figures stand.
+
     The folder holds testmode_off.dat, testmode_i.dat and testmode_q.dat (time,
     detector output, time, reading index), testmode_ac_K.dat for each state and
     testmode_ac_zero_off.dat, _i.dat and _q.dat with both codes at zero.
@@ -230,6 +237,21 @@ def figures(folder, states, period=2e-9, window=0.4e-9):
     ac = [read_phasor(folder / f"testmode_ac_{k}.dat") for k in range(states)]
     zero = [read_phasor(folder / f"testmode_ac_zero_{setting}.dat") for setting in SETTINGS]
 
+    result = {}
+    try:
+        result.update(recovered_figures(series, ac))
+    except Unrecoverable as error:
+        result["recovery_failed"] = str(error)
+    reference = series["i"][0] - series["off"][0]
+    if reference > 0:
+        result["zero_settle_pct"] = 100 * max(abs(change[0]) for change in changes.values()) / reference
+    result["settle_pct"] = settle_pct(series, changes)
+    result.update(reference_figures(ac, *zero))
+    return result
+
+
+def recovered_figures(series, ac):
+    """The recovered phases against the AC phases, the fit, and the zero-code drift."""
     recovered, bias_i, bias_q, radius = recover(series["off"], series["i"], series["q"])
     rms, errors = phase_rms(recovered, ac)
     unfitted = phase_rms(recover(series["off"], series["i"], series["q"], fit=False)[0], ac)[0]
@@ -247,18 +269,19 @@ def figures(folder, states, period=2e-9, window=0.4e-9):
     own = [value - series["off"][0] for value in series["off"][1:-1]]
     state_scale = sum(own) / len(own)
     if state_scale <= 0:
-        raise DataError("the states' own readings are not above the zero-code reading")
+        raise Unrecoverable("the states' own readings are not above the zero-code reading")
     result["zero_drift_pct"] = drift_pct(series.values(), state_scale)
     result["zero_drift_ref_pct"] = drift_pct(series.values(), scale)
-    result["zero_settle_pct"] = 100 * max(abs(change[0]) for change in changes.values()) / scale
-    result["settle_pct"] = settle_pct(series, changes)
-    result.update(reference_figures(ac, *zero))
     return result
 
 
 def report(result):
+    """Print each figure; a recovery that failed is printed as a comment, with its figures left out."""
     for name, value in result.items():
-        print_figure(name, value)
+        if name == "recovery_failed":
+            print(f"# recovery failed: {value}")
+        else:
+            print_figure(name, value)
 
 
 def main(argv=None):
@@ -271,6 +294,8 @@ def main(argv=None):
     except DataError as error:
         sys.exit(f"testmode: {error}")
     report(result)
+    if "recovery_failed" in result:
+        sys.exit(f"testmode: {result['recovery_failed']}")
 
 
 if __name__ == "__main__":

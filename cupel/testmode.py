@@ -227,6 +227,8 @@ def main():
         runs += [(f"testmode_ac_zero_{setting}", value, ZERO_CODES) for setting, value in SETTINGS.items()]
         retries += simulate(folder, "testmode_ac", ac_deck(body, header, netlist, stdcells, runs, stage))
 
+        # Readings that give no phase leave the recovered figures out, so that their
+        # rows fail in this run while the rows from the AC points are still judged.
         result = recover.figures(folder, len(AC_STATES))
     except DataError as error:
         sys.exit(f"testmode: {error}")

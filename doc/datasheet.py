@@ -529,8 +529,13 @@ def plot_drive(folder):
 
 
 def testmode_phases(run, count):
-    """AC and recovered phases in degrees from the first state, -45 to 315, and their differences."""
+    """AC and recovered phases in degrees from the first state, -45 to 315, and their differences.
+
+    None where the run's readings gave no phase.
+    """
     result = recover.figures(run, count)
+    if "recovery_failed" in result:
+        return None
     ac = [recover.read_phasor(run / f"testmode_ac_{k}.dat") for k in range(count)]
     ac_deg = [(math.degrees(cmath.phase(v / ac[0])) + 45) % 360 - 45 for v in ac]
     errors = [0.0] + [result[f"phase_err_{k}_deg"] for k in range(1, count)]
@@ -550,9 +555,14 @@ def plot_testmode(folder, corners):
             raise ReportError(f"{run}: corner is not in the configuration")
     runs.sort(key=lambda path: (corners.index(path.name.rsplit("_sample_", 1)[0]), path.name))
 
+    unrecovered = 0
     for run in runs:
         corner, sample = run.name.rsplit("_sample_", 1)
-        ac_deg, found, errors = testmode_phases(run, count)
+        phases = testmode_phases(run, count)
+        if phases is None:
+            unrecovered += 1
+            continue
+        ac_deg, found, errors = phases
         label = corner if sample == "1" else None
         phase_axis.scatter(ac_deg, found, marker=markers[corner], color=colours[corner], s=18, label=label)
         error_axis.plot(testmode.AC_STATES[1:], errors[1:], marker=markers[corner], color=colours[corner],
@@ -565,7 +575,10 @@ def plot_testmode(folder, corners):
     phase_axis.legend(fontsize=8)
     for axis in (phase_axis, error_axis):
         axis.grid(alpha=0.3)
-    figure.suptitle(f"testmode bench, {len(runs)} runs (every corner and sample)", fontsize=9)
+    title = f"testmode bench, {len(runs)} runs (every corner and sample)"
+    if unrecovered:
+        title += f", {unrecovered} with no recovered phase"
+    figure.suptitle(title, fontsize=9)
     return save(figure, "testmode_phases.png")
 
 

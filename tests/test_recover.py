@@ -292,3 +292,32 @@ def test_non_finite_waveform_is_refused():
     values[30] = math.nan
     with pytest.raises(DataError):
         recover.readings(times, values, 0, 4e-10, 2e-10, 3)
+
+
+def test_unrecoverable_readings_leave_the_phase_out_but_keep_the_ac_figures(tmp_path, capsys):
+    (off, ref_i, ref_q), vectors = three_settings([22.5, 112.5, 202.5, 292.5])
+    off = list(off)
+    off[1] = off[0] - 0.01
+    for name, values in (("off", off), ("i", ref_i), ("q", ref_q)):
+        write_setting(tmp_path / f"testmode_{name}.dat", values)
+    write_ac(tmp_path, vectors)
+    result = recover.figures(tmp_path, 4)
+    assert "not above" in result["recovery_failed"]
+    assert "phase_rms_deg" not in result and "zero_drift_pct" not in result
+    assert result["feedthrough_pct"] == pytest.approx(2.0)
+    recover.report(result)
+    printed = capsys.readouterr().out
+    assert "# recovery failed: state reading 1 is not above the zero-code reading" in printed
+    assert "phase_rms_deg" not in printed
+    with pytest.raises(SystemExit):
+        recover.main([str(tmp_path)])
+
+
+def test_garbled_readings_still_raise(tmp_path):
+    (off, ref_i, ref_q), vectors = three_settings([22.5, 112.5, 202.5, 292.5])
+    for name, values in (("off", off), ("i", ref_i), ("q", ref_q)):
+        write_setting(tmp_path / f"testmode_{name}.dat", values)
+    write_ac(tmp_path, vectors)
+    (tmp_path / "testmode_q.dat").write_text("0 1 0\n")
+    with pytest.raises(DataError):
+        recover.figures(tmp_path, 4)
