@@ -24,16 +24,16 @@ xlogic clk rst_n state3 state2 state1 state0 test_en quadrants
 + i_neg i_mag2 i_mag1 i_mag0 q_neg q_mag2 q_mag1 q_mag0 det_en done
 + reading4 reading3 reading2 reading1 reading0 vddd 0 cupel_logic
 
-* pin loads: the kit buffer at each DAC input of cupel, its inverter at det_en, a tester's
-* probe on done and reading
-cload_i_neg i_neg 0 8.6f
-cload_i_mag2 i_mag2 0 8.6f
-cload_i_mag1 i_mag1 0 8.6f
-cload_i_mag0 i_mag0 0 8.6f
-cload_q_neg q_neg 0 8.6f
-cload_q_mag2 q_mag2 0 8.6f
-cload_q_mag1 q_mag1 0 8.6f
-cload_q_mag0 q_mag0 0 8.6f
+* pin loads: a level shifter at each DAC input of cupel, its inverter at det_en, a
+* tester's probe on done and reading
+cload_i_neg i_neg 0 128f
+cload_i_mag2 i_mag2 0 128f
+cload_i_mag1 i_mag1 0 128f
+cload_i_mag0 i_mag0 0 128f
+cload_q_neg q_neg 0 128f
+cload_q_mag2 q_mag2 0 128f
+cload_q_mag1 q_mag1 0 128f
+cload_q_mag0 q_mag0 0 128f
 cload_det_en det_en 0 2.9f
 cload_done done 0 5f
 cload_reading4 reading4 0 5f

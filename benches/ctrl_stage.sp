@@ -16,11 +16,9 @@ xtree clk ck vddd 0 ctrl_tree sinks=1
 vd d 0 pwl(0 0 0.2n 0 0.23n {vddd} 2.2n {vddd} 2.23n 0)
 xbit ck d rst_n pin vddd 0 ctrl_bit
 
-* the pin's load: the route and the kit buffer at each DAC input of cupel, with the
-* level shifter's 128 um of input gate behind it
+* the pin's load: the route and a level shifter's 128 um of input gate
 xroute pin 0 ctrl_route
-xinput drive pin vddd 0 sg13g2_buf_8
-xshifter drive 0 cparasitic c=128f
+xshifter pin 0 cparasitic c=128f
 
 .control
 set num_threads=1

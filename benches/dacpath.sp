@@ -40,23 +40,15 @@ vq_mag1 q_mag1 0 0
 vq_mag0 q_mag0 0 0
 vq_neg q_neg 0 0
 
-* the DAC inputs and the core, wired as cupel wires them
-* Each shifter's latch is set where its input holds it, which gmin stepping
-* otherwise often fails to find.
-.nodeset v(xls_i_mag2.drive)=0 v(xls_i_neg.drive)=0 v(xls_i_mag1.drive)={vddd} v(xls_i_mag0.drive)={vddd}
-.nodeset v(xls_q_mag2.drive)=0 v(xls_q_mag1.drive)=0 v(xls_q_mag0.drive)=0 v(xls_q_neg.drive)=0
-.nodeset v(i_mag2_h)=0 v(i_neg_h)=0 v(i_mag1_h)={vccval} v(i_mag0_h)={vccval}
-.nodeset v(i_mag2_hb)={vccval} v(i_neg_hb)={vccval} v(i_mag1_hb)=0 v(i_mag0_hb)=0
-.nodeset v(q_mag2_h)=0 v(q_mag1_h)=0 v(q_mag0_h)=0 v(q_neg_h)=0
-.nodeset v(q_mag2_hb)={vccval} v(q_mag1_hb)={vccval} v(q_mag0_hb)={vccval} v(q_neg_hb)={vccval}
-xls_i_mag2 i_mag2 i_mag2_h i_mag2_hb vddd vcc 0 dacpin
-xls_i_mag1 i_mag1 i_mag1_h i_mag1_hb vddd vcc 0 dacpin
-xls_i_mag0 i_mag0 i_mag0_h i_mag0_hb vddd vcc 0 dacpin
-xls_i_neg i_neg i_neg_h i_neg_hb vddd vcc 0 dacpin
-xls_q_mag2 q_mag2 q_mag2_h q_mag2_hb vddd vcc 0 dacpin
-xls_q_mag1 q_mag1 q_mag1_h q_mag1_hb vddd vcc 0 dacpin
-xls_q_mag0 q_mag0 q_mag0_h q_mag0_hb vddd vcc 0 dacpin
-xls_q_neg q_neg q_neg_h q_neg_hb vddd vcc 0 dacpin
+* the level shifters and the core, wired as cupel wires them
+xls_i_mag2 i_mag2 i_mag2_h i_mag2_hb vddd vcc 0 levelshift
+xls_i_mag1 i_mag1 i_mag1_h i_mag1_hb vddd vcc 0 levelshift
+xls_i_mag0 i_mag0 i_mag0_h i_mag0_hb vddd vcc 0 levelshift
+xls_i_neg i_neg i_neg_h i_neg_hb vddd vcc 0 levelshift
+xls_q_mag2 q_mag2 q_mag2_h q_mag2_hb vddd vcc 0 levelshift
+xls_q_mag1 q_mag1 q_mag1_h q_mag1_hb vddd vcc 0 levelshift
+xls_q_mag0 q_mag0 q_mag0_h q_mag0_hb vddd vcc 0 levelshift
+xls_q_neg q_neg q_neg_h q_neg_hb vddd vcc 0 levelshift
 xvm core_ip core_in core_qp core_qn core_outp core_outn vb iref ib_lna ib_det
 + i_mag2_h i_mag1_h i_mag0_h i_neg_h q_mag2_h q_mag1_h q_mag0_h q_neg_h
 + i_mag2_hb i_mag1_hb i_mag0_hb i_neg_hb q_mag2_hb q_mag1_hb q_mag0_hb q_neg_hb vcc 0 vmcore

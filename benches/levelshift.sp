@@ -9,9 +9,11 @@ xroute_vccs vccs_source vccs supply_route
 vddd vddd_source 0 {vddd}
 xroute_vddd vddd_source vddd supply_route
 
-* 50 ps edges into the kit buffer that drives each shifter in cupel
+* 50 ps edges into the port buffer of cupel_ctrl that drives each shifter, over its
+* route to the pin
 vstim a 0 pwl(0 0 0.5n 0 0.55n {vddd} 2.5n {vddd} 2.55n 0)
-xbuf in a vddd 0 sg13g2_buf_8
+xbuf in a vddd 0 sg13g2_buf_16
+xroute in 0 cparasitic c=11f
 xls in out outb vddd vcc 0 levelshift
 
 * load: the sign switches of one axis, source and drain near their operating point

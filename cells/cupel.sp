@@ -33,17 +33,15 @@ xdec_i sel_i refsel1 refsel0 vddd gnd sg13g2_nor2b_1
 xdec_q sel_q refsel0 refsel1 vddd gnd sg13g2_nor2b_1
 xdec_en det_en_b det_en vddd gnd sg13g2_inv_1
 
-* DAC inputs, each a kit buffer on vddd into its level shifter
-xls_i_mag2 i_mag2 i_mag2_h i_mag2_hb vddd vcc gnd dacpin
-xls_i_mag1 i_mag1 i_mag1_h i_mag1_hb vddd vcc gnd dacpin
-xls_i_mag0 i_mag0 i_mag0_h i_mag0_hb vddd vcc gnd dacpin
-xls_i_neg i_neg i_neg_h i_neg_hb vddd vcc gnd dacpin
-xls_q_mag2 q_mag2 q_mag2_h q_mag2_hb vddd vcc gnd dacpin
-xls_q_mag1 q_mag1 q_mag1_h q_mag1_hb vddd vcc gnd dacpin
-xls_q_mag0 q_mag0 q_mag0_h q_mag0_hb vddd vcc gnd dacpin
-xls_q_neg q_neg q_neg_h q_neg_hb vddd vcc gnd dacpin
-
-* reference selects, which need no speed
+* level shifters to vcc
+xls_i_mag2 i_mag2 i_mag2_h i_mag2_hb vddd vcc gnd levelshift
+xls_i_mag1 i_mag1 i_mag1_h i_mag1_hb vddd vcc gnd levelshift
+xls_i_mag0 i_mag0 i_mag0_h i_mag0_hb vddd vcc gnd levelshift
+xls_i_neg i_neg i_neg_h i_neg_hb vddd vcc gnd levelshift
+xls_q_mag2 q_mag2 q_mag2_h q_mag2_hb vddd vcc gnd levelshift
+xls_q_mag1 q_mag1 q_mag1_h q_mag1_hb vddd vcc gnd levelshift
+xls_q_mag0 q_mag0 q_mag0_h q_mag0_hb vddd vcc gnd levelshift
+xls_q_neg q_neg q_neg_h q_neg_hb vddd vcc gnd levelshift
 xls_sel_i sel_i sel_i_h sel_i_hb vddd vcc gnd levelshift_static
 xls_sel_q sel_q sel_q_h sel_q_hb vddd vcc gnd levelshift_static
 
@@ -70,16 +68,3 @@ lbus_in core_in in 3.25p
 lbus_qp core_qp qp 3.25p
 lbus_qn core_qn qn 3.25p
 .ends core_bus
-
-* One DAC input. The shifter's input is 128 um of gate, about 128 fF, which a logic
-* port buffer sized for a pin takes about 1 ns to swing at the slow corners, so a
-* kit buffer on vddd drives it and the pin shows the buffer's 8.6 fF.
-.subckt dacpin in out outb vddd vcc gnd
-xdrive drive in vddd gnd sg13g2_buf_8
-xw_drive drive gnd cparasitic c=2f
-* Holds the shifter's input low while vddd is down, so that its latch comes up
-* with the code at zero. In the whole circuit's operating point without it, gmin
-* and source stepping failed in one state of one mismatch sample at slow_hot.
-xhold drive gnd gnd rhigh w=0.5u l=50u $ 148 kohm, 8 uA with the input high
-xls drive out outb vddd vcc gnd levelshift
-.ends dacpin

@@ -58,7 +58,7 @@ LOGIC_INSTANCE = re.compile(r"^(\+.*\s)cupel_logic$", re.M)
 LOGIC_HELD = """.subckt cupel_logic_held clk rst_n state3 state2 state1 state0 test_en quadrants
 + i_neg i_mag2 i_mag1 i_mag0 q_neg q_mag2 q_mag1 q_mag0 det_en done
 + reading4 reading3 reading2 reading1 reading0 vddd vss
-.param r_low=2k
+.param r_low=150
 r_i_neg i_neg vss {r_low}
 r_i_mag2 i_mag2 vss {r_low}
 r_i_mag1 i_mag1 vss {r_low}

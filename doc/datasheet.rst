@@ -29,8 +29,8 @@ Block diagram
 
    iref (PTAT) --> bias mirrors
 
-   i_mag, i_neg, q_mag, q_neg --> kit buffers --> level shifters to vcc --> [DAC I] [DAC Q]
-                                                       sg13_hv unit cells, current steering, sign switches
+   i_mag, i_neg, q_mag, q_neg --> level shifters to vcc --> [DAC I] [DAC Q]
+                                        sg13_hv unit cells, current steering, sign switches
    refsel[1:0] --> kit gates --> level shifters to vcc --> reference-cell steering
    det_en --> kit inverter --> detector and reference-tail bias
 
@@ -144,11 +144,10 @@ Pins
    * - ``i_mag[2:0]``, ``i_neg``, ``q_mag[2:0]``, ``q_neg``
      - in
      - vddd logic
-     - DAC magnitudes and signs. Each pin is the input of an ``sg13g2_buf_8``
-       (8.6 fF at typical, from the kit's Liberty), which drives the level
-       shifter's 128 fF. Any kit cell drives the pin; ``cupel_ctrl`` drives
-       each through an ``sg13g2_buf_4`` port buffer over about 50 um of route,
-       18 fF in all.
+     - DAC magnitudes and signs. Each pin is a level shifter's input, 128 um
+       of gate (128 fF at typical). It needs the drive of an ``sg13g2_buf_16``
+       over at most about 50 um of route, which ``cupel_ctrl``'s port buffers
+       give it.
    * - ``refsel[1:0]``
      - in
      - vddd logic

@@ -402,5 +402,5 @@ its rework; their runs do not exist yet, and each stands on the pending list.
      - The DAC pins' 128 fF shifter inputs had no driver. The benches drove
        them from kit x4 cells behind ideal edges.
      - serious
-     - A kit buffer at each DAC input; real pin load in the flow.
+     - The real pin load in the flow, ports buffered with ``sg13g2_buf_16``.
      - ``dacpath``, row ``dac_window_error``, missed, pending.

@@ -736,43 +736,48 @@ and taps moved by under 0.2 fF and the mean gain by 0.01 dB.
 DAC inputs without a driver
 ---------------------------
 
-Each DAC pin of ``cupel`` went straight to a level shifter's input, 128 um of
-lv gate, and nothing in ``cupel`` or ``cupel_ctrl`` drove it. The flow sized
-the logic's port buffers (``sg13g2_buf_1`` after ``sg13g2_dfrbpq_1``) for the
-10 fF that its constraint set on every output, and the test-mode and function
-benches drove the pins from ``sg13g2_inv_4`` behind an ideal 20 ps edge 1 ps
-after the clock, a cell in neither netlist. Driven from the logic's output
-stage as routed, with the clock tree's delay (``dacpath``, nominal, on a copy
-of the shipped top level), the codes reached the shifters' outputs 2.27 ns
-after the clock edge at slow_hot and 1.39 ns at typical. At slow_hot the DAC
-current crossed half its step at 2.33 ns, after its 2 ns reading period had
-ended.
+Each DAC pin of ``cupel`` goes straight to a level shifter's input, 128 um of
+lv gate, and nothing drove it. The flow sized the logic's port buffers
+(``sg13g2_buf_1`` after ``sg13g2_dfrbpq_1``) for the 10 fF that its constraint
+set on every output, and the test-mode and function benches drove the pins
+from ``sg13g2_inv_4`` behind an ideal 20 ps edge 1 ps after the clock, a cell
+in neither netlist. Driven from the logic's output stage as routed, with the
+clock tree's delay (``dacpath``, nominal), the codes reached the shifters'
+outputs 2.27 ns after the clock edge at slow_hot and 1.39 ns at typical. At
+slow_hot the DAC current crossed half its step at 2.33 ns, after its 2 ns
+reading period had ended.
 
-Each DAC input of ``cupel`` now has an ``sg13g2_buf_8`` on vddd ahead of its
-shifter, the flow's constraint carries the real pin load (18 fF with the
-route), and the benches drive the pins through the output stage as routed.
 The row ``dac_window_error`` asks that a code change leave under 1 percent of
-the DAC current's step in the reading window. Three designs were run
+the DAC current's step in the reading window. These designs were run
 (``dacpath``, nominal, slow_hot and slow_cold):
 
-- The buffer alone gave 2.95 and 3.10 percent. The codes reached the
-  shifters' outputs 1.36 ns after the clock edge at slow_hot.
-- A make-before-break shifter as well gave 4.61 and 3.70 percent. Its series
-  resistors were 3 kohm, each falling output was discharged through a device
-  gated by the rising one, and its pull-ups and cascodes were larger. The sign
-  bit's edges settled 0.5 ns sooner, and the magnitude bit's left more in the
-  window (4.61 against 2.94 percent).
-- The buffer with a clock tree of ``sg13g2_buf_8`` and port buffers of
-  ``sg13g2_buf_4``, which bring the codes to the pins 0.11 ns sooner, gave
-  2.36 and 2.46 percent, and 1.56 and 1.26 percent with the make-before-break
-  shifter.
+- An ``sg13g2_buf_8`` on vddd ahead of each shifter inside ``cupel`` gave 2.95
+  and 3.10 percent, and 2.36 and 2.46 percent with a clock tree of
+  ``sg13g2_buf_8`` and port buffers of ``sg13g2_buf_4``, which brought the
+  codes to the pins 0.11 ns sooner.
+- A make-before-break shifter as well gave 4.61 and 3.70 percent, and 1.56 and
+  1.26 percent with the faster tree. Its series resistors were 3 kohm, each
+  falling output was discharged through a device gated by the rising one, and
+  its pull-ups and cascodes were larger. The sign bit's edges settled 0.5 ns
+  sooner, the magnitude bit's left more in the window. In the test mode it
+  gained nothing (slow_hot, nominal, 2.03 against 1.94 degrees rms, zero-code
+  drift 0.70 against 0.60 percent), so it was not kept.
+- The buffer inside ``cupel`` broke the whole circuit's operating point. In
+  two clean-clone CI runs one state of the states and noise benches found no
+  point, at slow_hot in mismatch sample 1 and, with a 148 kohm hold on each
+  shifter's input, at slow_cold in sample 1. Gmin stepping starts with a large
+  conductance on every node, which pulls a buffer's high output below the
+  shifter's threshold, so the shifter's latch has to flip later in the
+  stepping, and source stepping then stalled with a latch at mid-rail. A
+  shifter driven straight from a pin's source does not flip.
+- The kept design drives each pin from ``cupel_ctrl`` itself. The flow's
+  constraint carries the pin's real load (137 fF with the route), every port
+  is buffered with ``sg13g2_buf_16`` and the clock tree is built from
+  ``sg13g2_buf_8``. The codes reach the shifters' outputs 1.07 ns after the
+  clock edge at slow_hot, and the row reads 1.72 and 1.36 percent.
 
-In the test mode those last two differ little (slow_hot, nominal: 1.94 and
-2.03 degrees rms, zero-code drift 0.60 and 0.70 percent), so the product keeps
-its shifter and takes the faster tree and port buffers. The shipped top level
-with the benches' old drive gave 1.86 degrees and 0.10 percent there, and with
-the buffer alone 2.76 degrees and 1.64 percent. What the row still sees comes
-from the sign commutator, whose two gates cross near mid-rail so that both
-switches are off for about 0.2 ns and the DAC current overshoots afterwards,
-and from the magnitude bits' slower tail, which the DAC units' shared gate line
-adds (design review DR26). The row stays on the pending list.
+What the row still sees comes from the sign commutator, whose two gates cross
+near mid-rail so that both switches are off for about 0.2 ns and the DAC
+current overshoots afterwards, and from the magnitude bits' slower tail, which
+the DAC units' shared gate line adds (design review DR26). The row stays on the
+pending list.

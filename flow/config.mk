@@ -33,12 +33,11 @@ export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# The DAC bits must reach cupel's level shifters early in their 2 ns period.
-# A tree of sg13g2_buf_8 and port buffers of sg13g2_buf_4 bring them to the pins
-# about 0.1 ns sooner at the slow corner than the inferred sg13g2_buf_4 tree and
-# sg13g2_buf_1 port buffers.
+# The DAC bits must reach cupel's level shifters early in their 2 ns period, and
+# each drives a shifter's 128 fF input. The clock tree is built from sg13g2_buf_8
+# and every port is buffered with sg13g2_buf_16.
 export CTS_BUF_LIST = sg13g2_buf_8
-export BUFFER_PORTS_ARGS = -buffer_cell sg13g2_buf_4
+export BUFFER_PORTS_ARGS = -buffer_cell sg13g2_buf_16
 
 # Port budgets count from the tree's mean arrival, so timing repair waits
 # until the constraints have been read again with the tree built.

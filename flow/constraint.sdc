@@ -16,9 +16,9 @@ set_timing_derate -late 1.05
 # port drive and load
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
-# A DAC bit drives a pin of cupel, the kit buffer ahead of a level shifter (8.6 fF),
-# and det_en an inverter (2.9 fF), each over about 50 um of route (9 fF).
-set_load 0.018 [get_ports {i_mag[*] i_neg q_mag[*] q_neg}]
+# A DAC bit drives a pin of cupel, a level shifter's input (128 fF), and det_en an
+# inverter (2.9 fF), each over about 50 um of route (9 fF).
+set_load 0.137 [get_ports {i_mag[*] i_neg q_mag[*] q_neg}]
 set_load 0.012 [get_ports det_en]
 
 # Neighbours share this balanced tree a flip-flop and a gate or two away, so each side gets 30 percent of the period and hold sees 0.1 ns of clock to output.

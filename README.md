@@ -36,7 +36,7 @@ dissipation (see "Self-heating" below).
                                                                                    + common-mode replica
                                                                                    + RC filter] --> detp/detn
  iref (PTAT) --> bias mirrors     [DAC I][DAC Q] sg13_hv, current steering, sign commutation
- clk, rst_n, state[3:0], test_en, quadrants --> cupel_ctrl --> DAC pins --> kit buffers (sg13g2_buf_8) --> level shifters --> DAC bits
+ clk, rst_n, state[3:0], test_en, quadrants --> cupel_ctrl --> port buffers (sg13g2_buf_16) --> level shifters --> DAC bits
  refsel[1:0] --> kit gates --> level shifters --> reference cells
 ```
 
@@ -82,7 +82,7 @@ The project's own rows, from the same run:
 | LNA least mu, margin | at least 1.15 | 1.174 | fast_cold |
 | largest HBT Vce, detector off and on | at most 1.5 V | 1.404 V | slow_hot |
 | reverse Vbe of any HBT | at most 1 V | 0 V | every corner |
-| level-shifter delay, vcc at both ends | at most 0.5 ns | 0.450 ns | slow_cold (no back-feed into vddd at any corner) |
+| level-shifter delay from `cupel_ctrl`'s port buffer, vcc at both ends | at most 0.5 ns | 0.450 ns | slow_cold (no back-feed into vddd at any corner) |
 | LNA interstage encirclements | 0 | 0 | every corner |
 | drive run-length check | at most 0.2 dB | 0.004 dB | typical |
 | I/Q quadrature error, three code pairs, with and without the reference load | at most 3 deg | 2.87 deg | fast_cold |
@@ -179,7 +179,7 @@ what the tests need and runs `make check`.
 | `noise` | .noise at 94 GHz for each state, 290 K source, noiseless load | `nf_db` and each block's share |
 | `function` | the logic's output stage at the corner, a held-logic run for the operating point's self-heating, then a 34.5 ns transient of the whole circuit with the control logic in Icarus stepping all 16 states (a command, `cupel/function_bench.py`) | `states_ok`, `power_mw`, `quad_thermal_tail_k` |
 | `testmode` | the logic's output stage at the corner, then for each reference setting (off, I, Q) a held-logic run for the operating point's self-heating and a 16.6 ns transient at -42 dBm with the sequencer in quadrants mode, then one run of AC points of the same four states and of the zero code with each reference | `phase_rms_deg`, `zero_drift_pct`, `feedthrough_pct`, `quad_thermal_tail_k` |
-| `dacpath` | the logic's output stage at the corner, then two DAC pins driven through it into their kit buffers, level shifters and the extracted core, vcc at both ends (a command, `cupel/dacpath.py`) | `window_error_pct`, `dac_settle_ns`, `shifter_arrival_ns` |
+| `dacpath` | the logic's output stage at the corner, then two DAC pins driven through it into their level shifters and the extracted core, vcc at both ends (a command, `cupel/dacpath.py`) | `window_error_pct`, `dac_settle_ns`, `shifter_arrival_ns` |
 | `drive` | eight input levels, each its own 3 ns transient, and one level again at 6 ns | `p1db_dbm`, `length_check_db` |
 | `stability` | LNA two-port from 1 to 300 GHz with its decoupling and the balun's centre tap on the core's bias network; the supply route swept from 0 to 1 nH, then 0 to 40 pH between each LNA load's supply end and its decoupling; the interstage reflection product | `mu_min`, `mu_supply_min`, `interstage_encirclements` |
 | `dc` | operating points with the detector off and on for each reference | `vce_max_v`, `vbe_reverse_max_v`, `vm_vcb_min_v` |
@@ -204,10 +204,9 @@ does. Its clock tree and each DAC bit's register are simulated on transistors
 at the run's corner and sample (`benches/ctrl_stage.sp`), and the whole-circuit
 transients take the register's delay after the clock pin and its edge from
 that run, behind the co-simulated logic, and drive each pin through the kit
-port buffer (`sg13g2_buf_4`) and 9 fF of route. The registers themselves
+port buffer (`sg13g2_buf_16`) and 9 fF of route. The registers themselves
 would triple the devices of a whole-circuit transient. The `dacpath` bench
-drives two pins this way into their kit buffers and level shifters and the
-extracted core, and prints when each code change reaches the shifter's output
+drives two pins this way into their level shifters and the extracted core, and prints when each code change reaches the shifter's output
 and the DAC current, against the reading window, which opens 1.6 ns after the
 clock edge.
 
@@ -293,7 +292,11 @@ pessimistic record (design failure "Model compression").
 ihp-sg13g2) to a routed layout with a 2 ns clock, the kit's slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate, on one
 thread, and reads the setup and hold slack and the routing and antenna
-violations from the flow's reports.
+violations from the flow's reports. Each DAC output is constrained with the
+pin that it drives, a level shifter's input of `cupel` and about 50 um of
+route (137 fF), every port is buffered with `sg13g2_buf_16`, and the clock
+tree is built from `sg13g2_buf_8`, so that a code settles early in its 2 ns
+test-mode reading.
 
 ## Run time
 
