@@ -305,11 +305,6 @@ was missed there (see "Crossed corners").
 Results
 -------
 
-The tables and plots below were generated from the |run| and have not been
-made again since the supply decoupling, the self-heating, the compact core,
-the rebuilt I/Q network and the new code table went in. The README's results
-come from the present circuit's closing run and take precedence.
-
 Every result below comes from the |run|, which ran ``signoff run`` on the
 whole circuit (verdict |verdict_cupel|) and on the drawn core alone (verdict
 |verdict_vmcore|). Only PASS is signed off, and OPEN means that every check

@@ -781,3 +781,15 @@ near mid-rail so that both switches are off for about 0.2 ns and the DAC
 current overshoots afterwards, and from the magnitude bits' slower tail, which
 the DAC units' shared gate line adds (design review DR26). The row stays on the
 pending list.
+
+In the test mode the kept design meets the phase row at every corner (4.37
+degrees rms at worst, slow_hot, mismatch sample 2, clean-clone CI run of commit
+71a73ca), where the earlier closing run missed it at slow_cold. The zero-code
+drift grew, from 1.11 to 80.5 percent of a state reading at slow_hot in the
+same run, and it is above 1 percent in every slow_hot and slow_cold run. At
+slow_hot each code change swings the detector's output by up to 5 mV against
+state readings of 0.14 to 0.19 mV, and the codes now reach the shifters about
+1.1 ns after the clock edge instead of 0.6 ns behind the benches' ideal edge,
+so the swing's tail is still in the window. The earlier figure held only
+because of that ideal edge. The row stays on the pending list with the test
+mode's levels and bias lines.

@@ -43,7 +43,7 @@ dissipation (see "Self-heating" below).
 ## Results
 
 Every figure below is from the closing `signoff run signoff/cupel.toml` of
-`.ci/run` on a clean clone of commit 25f475c. The vector-modulator core is its
+`.ci/run` on a clean clone of commit 71a73ca. The vector-modulator core is its
 drawn layout, extracted (`make core-netlist`), with its buses' resistance in
 its netlist and their estimated inductance at its pins (cell `core_bus`);
 every other block is its schematic, with wire loads estimated with
@@ -63,13 +63,13 @@ verdict is at best `SIGNOFF OPEN`.
 | mean gain at 94 GHz | at least 0 dB | 5.17 dB | slow_hot, sample 1 (up to 21.14 dB at fast_cold) |
 | input S11, 90 to 100 GHz | at most -6 dB | -9.0 dB | fast_cold, sample 1 |
 | noise figure at 94 GHz, state mean | at most 11 dB | 8.77 dB | slow_hot, sample 1 |
-| test-mode phases against AC, four states | within 6 deg rms | 6.53 deg, missed (pending) | slow_cold, sample 1 (1.49 deg at best) |
-| supply power, detector off | at most 100 mW | 64.4 mW | typical, from the function transient |
+| test-mode phases against AC, four states | within 6 deg rms | 4.37 deg | slow_hot, sample 2 (1.51 deg at best) |
+| supply power, detector off | at most 100 mW | 64.3 mW | typical, from the function transient |
 | function, 16 states in transient | 16 | 16 | every corner |
 | LNA stability, least mu, 1 to 300 GHz | at least 1 | 1.174 | fast_cold |
 | model against transistors, rms phase error at 94 GHz | within 1.5 deg | 0.65 deg | fast_cold, model |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus |
-| flow setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.06 ns, 0.10 ns | routed layout |
+| flow setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.07 ns, 0.13 ns | routed layout |
 | flow routing and antenna violations | 0 | 0 | routed layout |
 | input P1dB (stretch) | at least -25 dBm | -23.3 dBm | typical |
 | rms phase error at typical (stretch) | at most 5 deg | 1.04 deg | typical, nominal |
@@ -82,7 +82,8 @@ The project's own rows, from the same run:
 | LNA least mu, margin | at least 1.15 | 1.174 | fast_cold |
 | largest HBT Vce, detector off and on | at most 1.5 V | 1.404 V | slow_hot |
 | reverse Vbe of any HBT | at most 1 V | 0 V | every corner |
-| level-shifter delay from `cupel_ctrl`'s port buffer, vcc at both ends | at most 0.5 ns | 0.450 ns | slow_cold (no back-feed into vddd at any corner) |
+| level-shifter delay from `cupel_ctrl`'s port buffer, vcc at both ends | at most 0.5 ns | 0.367 ns | slow_hot (no back-feed into vddd at any corner) |
+| DAC current's step left in the reading window, vcc at both ends | at most 1 % | 1.72 %, missed (pending) | slow_hot, nominal |
 | LNA interstage encirclements | 0 | 0 | every corner |
 | drive run-length check | at most 0.2 dB | 0.004 dB | typical |
 | I/Q quadrature error, three code pairs, with and without the reference load | at most 3 deg | 2.87 deg | fast_cold |
@@ -90,7 +91,7 @@ The project's own rows, from the same run:
 | mean gain above its typical nominal (14.06 dB) | at most 6 dB | 7.08 dB, missed (pending) | fast_cold, sample 1 |
 | LNA input match with the real load | at most -6 dB | -9.9 dB | fast_cold |
 | test-mode zero-code feedthrough, share of a state | at most 2 % | 1.21 % | slow_hot, sample 2 |
-| test-mode zero-code drift, share of a state reading | at most 1 % | 1.11 %, missed (pending) | slow_hot, sample 1 |
+| test-mode zero-code drift, share of a state reading | at most 1 % | 80.5 %, missed (pending) | slow_hot, sample 2 |
 | squarer common-mode error | at most 1 % | 0.27 % | slow_cold |
 | squarer square-law error at 18 mV | at most 1 % | 0.049 % | slow_cold |
 | detector filter time constant | at most 100 ps | 75 ps | slow_hot |
@@ -105,16 +106,18 @@ rise, the LNA loses at most 0.32 dB of gain and gains 0.30 dB of noise figure
 mode and the function transient, a code change's heating still to come at the
 reading window is at most 9.2 K for a modulator device.
 
-Four project and specification rows stand on the pending list with their
-figures. The test-mode row misses at slow_cold in one sample: since the compact
-core the states are about 5 dB larger against the reference cells, which sum
-into the output outside the core, and the test mode's levels are reworked
-next. The I/Q imbalance grew with the core's bus inductance, the mean-gain
-spread with the compact core and the retuned network, and the zero-code drift
-is 1.11 percent against 1. The specification's all-pass I/Q generator and the
-core's 2 dB are pending as parts not built, and the core's bus inductance
-stands outside its drawn netlist because signoff takes only kit devices, R and
-C there (a `tool:` row).
+Four project rows stand on the pending list with their figures. The I/Q
+imbalance grew with the core's bus inductance and the mean-gain spread with the
+compact core and the retuned network. The DAC current still overshoots after
+a sign change at the slow corners, because the commutator's two gates cross
+near mid-rail. The zero-code drift is large at the slow corners. There each
+code change swings the detector's output by up to 5 mV, a state reads under
+0.2 mV, and the codes reach the shifters about 1.1 ns after the clock edge, so
+the swing has not settled when the reading window opens. The test mode's
+levels and bias lines are reworked next. The specification's all-pass I/Q
+generator and the core's 2 dB are pending as parts not built, and the core's
+bus inductance stands outside its drawn netlist because signoff takes only kit
+devices, R and C there (a `tool:` row).
 
 ## Running it
 
@@ -276,11 +279,11 @@ the bench steps the codes. Every parameter is a model parameter, set on a
 runs the model's 16 states from 90 to 100 GHz and its 16-state test mode beside
 the transistors' 16 states at 94 GHz.
 
-In the closing CI run the model's rms phase error at 94 GHz is within 0.03 to
-0.22 degrees of the transistors' at the four corners (row `model_agreement`,
-1.5 degrees), its own rms phase error over the band is 2.08 to 3.68 degrees
+In the CI run of commit 71a73ca the model's rms phase error at 94 GHz is within 0.02 to
+0.65 degrees of the transistors' at the four corners (row `model_agreement`,
+1.5 degrees), its own rms phase error over the band is 0.62 to 2.51 degrees
 (row `model_rms_phase`, 8 degrees), and its 16-state test mode recovers the
-phases within 1.71 to 2.31 degrees rms of its own AC phases. The planted
+phases within 0.51 to 2.17 degrees rms of its own AC phases. The planted
 fault `iqgen_q_shunt_decade` writes the I/Q network's Q shunt coil a decade
 off and is caught by the model's phase row. The model's compression comes from
 a DC knee of the quads and has no LNA term, so `make model-drive` is a
@@ -301,23 +304,15 @@ test-mode reading.
 ## Run time
 
 The whole of CI is over its budget of 200 CPU minutes. A clean-clone `.ci/run`
-of commit 006fd90, alone on an 8-core machine with an empty HOME, took 36
-minutes 59 seconds of wall clock and 256.1 CPU minutes (251.7 user, 4.4
-system) for `signoff run signoff/cupel.toml` with its faults, and stopped
-there on a test-mode row that was not yet on the pending list, so the core's
-own configuration (about 15 CPU minutes) was not in it. On a 2-core machine
-that is about 135 minutes, over CI's 120. The twelve test-mode runs take 136
-CPU minutes of it (ngspice time, three 16.6 ns transients, three held-logic
-runs for the self-heating point and one AC run each), against about 108 before
-the decoupling, the supply route, the compact core and the level shifters'
-ninth device, and the four function runs 26. The self-heating costs each state
-of the states and noise benches one operating point more in the first state
-and a prediction from the codes after it, about 8 CPU seconds a run.
-
-The closing run, of commit 25f475c, ended SIGNOFF OPEN for `cupel` (every
-failing row on the pending list) and SIGNOFF PASS for `vmcore`, in 46 minutes
-53 seconds of wall clock and 277.8 CPU minutes (271.8 user, 6.0 system) on 8
-cores. Its CPU figure is high because the README's commands were run on
-another clean clone on the same machine at the same time. The test mode is
-reworked next, and its transients are where the time has to come from.
-
+of commit 71a73ca, alone on an 8-core machine with an empty HOME, took 39
+minutes 58 seconds of wall clock and 283.9 CPU minutes (278.3 user, 5.5
+system), and ended SIGNOFF OPEN for `cupel` (every failing row on the pending
+list) and SIGNOFF PASS for `vmcore`. On a 2-core machine that is about 142
+minutes, over CI's 120. The twelve test-mode runs take 151 CPU minutes of it
+(ngspice time, the logic's output stage, three 16.6 ns transients, three
+held-logic runs for the self-heating point and one AC run each), the four
+function runs 36 and the four `dacpath` runs 3.5. The self-heating costs each
+state of the states and noise benches one operating point more in the first
+state and a prediction from the codes after it, about 8 CPU seconds a run. The
+test mode is reworked next, and its transients are where the time has to come
+from.
