@@ -236,14 +236,15 @@ device's rise. The kit ties the transit time to the circuit temperature, not
 to dtemp, so the LNA bench repeats its gain and noise figure with the whole
 bench raised by that rise, as a bound (`gain_hot_loss_db`, `nf_hot_rise_db`).
 
-`make selft` was run once, at typical with nominal devices, on commit 69dec8e
-(before the compact core, the mirrored feeds and the new code table). With
-`selft=1` on every HBT the operating point was found in all three transient
-benches: the function bench read 16 of 16 states and 64.4 mW, the drive bench
-an input P1dB of -23.4 dBm, and the test mode 8.95 degrees rms with the
-reference at 0.08 of a state, where the static point had given 0.28 on the
-circuit before the I/Q network was rebuilt. That gap was
-not examined further, and the record has not been run on the present circuit.
+`make selft` and `make testmode-warming` were run at typical with nominal
+devices on a clean clone of commit bcba8ee. With `selft=1` on every HBT the
+operating point was found in all three transient benches. The function bench
+read 16 of 16 states and 64.3 mW, the drive bench gave an input P1dB of
+-23.3 dBm, and the test mode 1.14 degrees rms with a zero-code drift of 0.42
+percent and the reference at 0.174 of a state. With the static point the CI
+run's three typical mismatch samples gave 1.51 to 2.75 degrees and a reference
+share of 0.167 to 0.171. Begun 20 ns after `test_en` rises from a cold start,
+the test mode read 1.15 degrees rms and 0.40 percent.
 
 ## The drawn core
 
