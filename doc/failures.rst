@@ -790,6 +790,6 @@ same run, and it is above 1 percent in every slow_hot and slow_cold run. At
 slow_hot each code change swings the detector's output by up to 5 mV against
 state readings of 0.14 to 0.19 mV, and the codes now reach the shifters about
 1.1 ns after the clock edge instead of 0.6 ns behind the benches' ideal edge,
-so the swing's tail is still in the window. The earlier figure held only
-because of that ideal edge. The row stays on the pending list with the test
+so the swing's tail is still in the window. The earlier, smaller figures
+came from that ideal edge. The row stays on the pending list with the test
 mode's levels and bias lines.

@@ -209,9 +209,9 @@ transients take the register's delay after the clock pin and its edge from
 that run, behind the co-simulated logic, and drive each pin through the kit
 port buffer (`sg13g2_buf_16`) and 9 fF of route. The registers themselves
 would triple the devices of a whole-circuit transient. The `dacpath` bench
-drives two pins this way into their level shifters and the extracted core, and prints when each code change reaches the shifter's output
-and the DAC current, against the reading window, which opens 1.6 ns after the
-clock edge.
+drives two pins this way into their level shifters and the extracted core, and
+prints when each code change reaches the shifter's output and the DAC current,
+against the reading window, which opens 1.6 ns after the clock edge.
 
 Every deck runs with a 10 nS shunt on each node and dynamic gmin steps of 2,
 and with ngspice's transient operating-point fallback switched off, so an
@@ -280,15 +280,15 @@ the bench steps the codes. Every parameter is a model parameter, set on a
 runs the model's 16 states from 90 to 100 GHz and its 16-state test mode beside
 the transistors' 16 states at 94 GHz.
 
-In the CI run of commit 71a73ca the model's rms phase error at 94 GHz is within 0.02 to
-0.65 degrees of the transistors' at the four corners (row `model_agreement`,
-1.5 degrees), its own rms phase error over the band is 0.62 to 2.51 degrees
-(row `model_rms_phase`, 8 degrees), and its 16-state test mode recovers the
-phases within 0.51 to 2.17 degrees rms of its own AC phases. The planted
-fault `iqgen_q_shunt_decade` writes the I/Q network's Q shunt coil a decade
-off and is caught by the model's phase row. The model's compression comes from
-a DC knee of the quads and has no LNA term, so `make model-drive` is a
-pessimistic record (design failure "Model compression").
+In the CI run of commit 71a73ca the model's rms phase error at 94 GHz is within
+0.02 to 0.65 degrees of the transistors' at the four corners (row
+`model_agreement`, 1.5 degrees), its own rms phase error over the band is 0.62
+to 2.51 degrees (row `model_rms_phase`, 8 degrees), and its 16-state test mode
+recovers the phases within 0.51 to 2.17 degrees rms of its own AC phases. The
+planted fault `iqgen_q_shunt_decade` writes the I/Q network's Q shunt coil a
+decade off and is caught by the model's phase row. The model's compression
+comes from a DC knee of the quads and has no LNA term, so `make model-drive` is
+a pessimistic record (design failure "Model compression").
 
 ## The control logic
 
