@@ -309,7 +309,9 @@ of commit 71a73ca, alone on an 8-core machine with an empty HOME, took 39
 minutes 58 seconds of wall clock and 283.9 CPU minutes (278.3 user, 5.5
 system), and ended SIGNOFF OPEN for `cupel` (every failing row on the pending
 list) and SIGNOFF PASS for `vmcore`. On a 2-core machine that is about 142
-minutes, over CI's 120. The twelve test-mode runs take 151 CPU minutes of it
+minutes, over CI's 120. A second clean-clone run, of commit dde2017 (documents
+changed only, the same figures), took 44 minutes 43 seconds and 308.4 CPU
+minutes (302.3 user, 6.2 system), about 154 minutes on 2 cores. The twelve test-mode runs take 151 CPU minutes of it
 (ngspice time, the logic's output stage, three 16.6 ns transients, three
 held-logic runs for the self-heating point and one AC run each), the four
 function runs 36 and the four `dacpath` runs 3.5. The self-heating costs each
