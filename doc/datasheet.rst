@@ -376,8 +376,9 @@ block as its schematic.
 
 .. figure:: plots/testmode_phases.png
 
-   Test-mode recovered phases against AC phases for states 1, 5, 9 and 13,
-   relative to state 1 (``testmode`` bench, every corner and mismatch sample).
+   Test-mode phases recovered with the bias fit (``cupel.recover``) against
+   AC phases for states 1, 5, 9 and 13, relative to state 1 (``testmode``
+   bench, every corner and mismatch sample).
    The right panel shows each state's difference.
 
 Model records
@@ -519,13 +520,27 @@ high the four states are 1, 5, 9 and 13, which ideally read 0, 90, 180 and 270
 degrees.
 
 The project's recovery (``cupel.recover``), which the ``testmode_phase`` row
-uses, adds one step. Turning a reference tail on loads the output slightly, so
-each cross term gains a small share of the state's own reading
-``D_off,k - D_off,0``. The recovery fits that share for each reference so that
-the corrected points lie on one circle, and then takes the atan2. With four
-states the fit of three unknowns leaves one degree of freedom, so it can take
-up part of a real error. The ``testmode`` bench therefore also prints the
-unfitted figure (see the design failure "Test-mode levels and drift").
+uses, adds one step. Without it the formulas above miss the row's 6 degrees rms
+at slow_hot with mismatch, so the phases must be taken with this fitted
+recovery. Turning a reference tail on loads the output slightly, so each cross
+term gains a small share of the state's own reading
+:math:`m_k = D_{off,k} - D_{off,0}`. The recovery takes a share
+:math:`e_I` and :math:`e_Q` for each reference, scales each state's corrected
+cross terms by the root of its own reading,
+
+.. math::
+
+   x''_k = \frac{x_k - e_I m_k}{\sqrt{(D_{I,0} - D_{off,0})\, m_k}}, \qquad
+   y''_k = \frac{y_k - e_Q m_k}{\sqrt{(D_{Q,0} - D_{off,0})\, m_k}}
+
+and chooses :math:`e_I`, :math:`e_Q` and a radius :math:`r` that minimise
+:math:`\sum_k \left(\sqrt{(x''_k)^2 + (y''_k)^2} - r\right)^2`, so that the
+corrected points lie on one circle. The phases are then taken from
+:math:`x''_k` and :math:`y''_k` by the atan2 above. With four states the fit
+of three unknowns leaves one degree of freedom, so it can take up part of a
+real error. The ``testmode`` bench therefore also prints the unfitted figure
+(``phase_rms_unfitted_deg``; see the design failure "Test-mode levels and
+drift").
 
 The last zero-code reading should equal the first. The row
 ``testmode_zero_drift`` bounds their difference. Where the results show it not

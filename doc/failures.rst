@@ -408,27 +408,33 @@ planned, the states read 0.07 mV on offsets of up to 100 mV from mismatch, and
 the reference alone read under 0.01 mV. At -44 dBm the slow_hot readings, under
 0.1 mV, were still settling from the 2 mV glitch that each code change puts on
 the detector, and two of three samples came to 6.0 and 6.6 degrees. The drive
-is now -42 dBm (9.6 mV peak at typical), and the worst sample is 4.5 degrees
-(slow_hot, sample 3, closing CI run).
+is now -42 dBm. On the circuit of that time (clean-clone CI run of commit
+7ef9dbf: an ideal supply, no self-heating in the benches, an earlier core
+drawing and ideal edges on the DAC pins) it gave a 9.6 mV peak at typical and
+4.5 degrees in the worst sample (slow_hot, sample 3).
 
 The recovery fits a bias per reference (the reference tail loads the output,
-which adds a share of each state's own reading to the cross terms). The fitted
-phases are within 1.1 to 4.5 degrees rms of AC and the unfitted ones within
-3.0 to 4.8 degrees. With four states the fit of three unknowns leaves one
-degree of freedom, so it can absorb a part of a real error; the unfitted figure
-is printed beside it.
+which adds a share of each state's own reading to the cross terms). On that
+earlier circuit the fitted phases were within 1.1 to 4.5 degrees rms of AC and
+the unfitted ones within 3.0 to 4.8 degrees. On the present circuit the
+recovery without the fit misses the row's 6 degrees rms at slow_hot with
+mismatch, so the phases are taken with the fit (Cupel datasheet, section "Test
+mode"). With four states the fit of three unknowns leaves one degree of
+freedom, so it can absorb a part of a real error; the unfitted figure is
+printed beside it.
 
 The last zero-code reading differs from the first. A drift common to the three
 runs cancels from the cross terms and enters only through each state's own
 reading, so the row ``testmode_zero_drift`` takes the mean state reading as its
-scale, and the share of the I reference's own reading is printed beside it.
-At -42 dBm it is 0.13 to 0.81 percent at typical, slow_cold and fast_cold, and
-8.3 and 10.4 percent in two of three samples at slow_hot, the same two whose
-readings still move by 14 to 18 percent inside their windows. The glitches
-come with the code changes; the likely path, not yet checked by a run, is the
-output's common-mode step at each change through the squarer's mismatch
-(offsets of tens of mV), which would turn it into a differential step. Three drive
-levels are recorded (-52, -44 and -42 dBm); the row stays on the pending list.
+scale, and the share of the I reference's own reading is printed beside it. At
+-42 dBm on that earlier circuit it was 0.13 to 0.81 percent at typical,
+slow_cold and fast_cold, and 8.3 and 10.4 percent in two of three samples at
+slow_hot, the same two whose readings still moved by 14 to 18 percent inside
+their windows. The glitches come with the code changes; the likely path, not
+yet checked by a run, is the output's common-mode step at each change through
+the squarer's mismatch (offsets of tens of mV), which would turn it into a
+differential step. Three drive levels are recorded (-52, -44 and -42 dBm); the
+row stays on the pending list.
 
 Input P1dB
 ----------

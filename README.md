@@ -63,7 +63,7 @@ verdict is at best `SIGNOFF OPEN`.
 | mean gain at 94 GHz | at least 0 dB | 5.17 dB | slow_hot, sample 1 (up to 21.14 dB at fast_cold) |
 | input S11, 90 to 100 GHz | at most -6 dB | -9.0 dB | fast_cold, sample 1 |
 | noise figure at 94 GHz, state mean | at most 11 dB | 8.77 dB | slow_hot, sample 1 |
-| test-mode phases against AC, four states | within 6 deg rms | 4.37 deg | slow_hot, sample 2 (1.51 deg at best) |
+| test-mode phases against AC, four states, with the fitted recovery (`cupel.recover`) | within 6 deg rms | 4.37 deg | slow_hot, sample 2 (1.51 deg at best) |
 | supply power, detector off | at most 100 mW | 64.3 mW | typical, from the function transient |
 | function, 16 states in transient | 16 | 16 | every corner |
 | LNA stability, least mu, 1 to 300 GHz | at least 1 | 1.174 | fast_cold |
