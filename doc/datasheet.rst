@@ -520,13 +520,16 @@ high the four states are 1, 5, 9 and 13, which ideally read 0, 90, 180 and 270
 degrees.
 
 The project's recovery (``cupel.recover``), which the ``testmode_phase`` row
-uses, adds one step. Without it the formulas above miss the row's 6 degrees rms
-at slow_hot with mismatch, so the phases must be taken with this fitted
-recovery. Turning a reference tail on loads the output slightly, so each cross
-term gains a small share of the state's own reading
-:math:`m_k = D_{off,k} - D_{off,0}`. The recovery takes a share
-:math:`e_I` and :math:`e_Q` for each reference, scales each state's corrected
-cross terms by the root of its own reading,
+uses, adds one step. Without it the formulas above miss the row's 6 degrees
+rms: over the twelve test-mode runs of the |run| (schematic blocks with the
+extracted core, every corner with three mismatch samples) they give 3.1 to 16.1
+degrees, above 6 in seven runs and at every corner, worst at slow_hot, mismatch
+sample 1, where the fitted recovery gives 3.3. The phases must therefore be
+taken with this fitted recovery. Turning a reference tail on loads the output
+slightly, so each cross term gains a small share of the state's own reading
+:math:`m_k = D_{off,k} - D_{off,0}`. The recovery takes a share :math:`e_I` and
+:math:`e_Q` for each reference, scales each state's corrected cross terms by
+the root of its own reading,
 
 .. math::
 

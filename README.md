@@ -43,7 +43,7 @@ dissipation (see "Self-heating" below).
 ## Results
 
 Every figure below is from the closing `signoff run signoff/cupel.toml` of
-`.ci/run` on a clean clone of commit 71a73ca. The vector-modulator core is its
+`.ci/run` on a clean clone of commit ae176dd. The vector-modulator core is its
 drawn layout, extracted (`make core-netlist`), with its buses' resistance in
 its netlist and their estimated inductance at its pins (cell `core_bus`);
 every other block is its schematic, with wire loads estimated with
@@ -280,7 +280,7 @@ the bench steps the codes. Every parameter is a model parameter, set on a
 runs the model's 16 states from 90 to 100 GHz and its 16-state test mode beside
 the transistors' 16 states at 94 GHz.
 
-In the CI run of commit 71a73ca the model's rms phase error at 94 GHz is within
+In the CI run of commit ae176dd the model's rms phase error at 94 GHz is within
 0.02 to 0.65 degrees of the transistors' at the four corners (row
 `model_agreement`, 1.5 degrees), its own rms phase error over the band is 0.62
 to 2.51 degrees (row `model_rms_phase`, 8 degrees), and its 16-state test mode
@@ -304,18 +304,22 @@ test-mode reading.
 
 ## Run time
 
-The whole of CI is over its budget of 200 CPU minutes. A clean-clone `.ci/run`
-of commit 71a73ca, alone on an 8-core machine with an empty HOME, took 39
-minutes 58 seconds of wall clock and 283.9 CPU minutes (278.3 user, 5.5
-system), and ended SIGNOFF OPEN for `cupel` (every failing row on the pending
-list) and SIGNOFF PASS for `vmcore`. On a 2-core machine that is about 142
-minutes, over CI's 120. A second clean-clone run, of commit dde2017 (documents
-changed only, the same figures), took 44 minutes 43 seconds and 308.4 CPU
-minutes (302.3 user, 6.2 system), about 154 minutes on 2 cores. The twelve test-mode runs take 151 CPU minutes of it
-(ngspice time, the logic's output stage, three 16.6 ns transients, three
-held-logic runs for the self-heating point and one AC run each), the four
-function runs 36 and the four `dacpath` runs 3.5. The self-heating costs each
-state of the states and noise benches one operating point more in the first
-state and a prediction from the codes after it, about 8 CPU seconds a run. The
-test mode is reworked next, and its transients are where the time has to come
-from.
+CI's CPU time has differed by more than a factor of two between the machines of
+different sessions, and on the slower it is over the budget of 200 CPU minutes.
+A clean-clone `.ci/run` of commit ae176dd, alone on an 8-core AMD EPYC virtual
+machine with an empty HOME, took 17 minutes 40 seconds of wall clock and 122.4
+CPU minutes (118.6 user, 3.8 system), and ended SIGNOFF OPEN for `cupel` (every
+failing row on the pending list) and SIGNOFF PASS for `vmcore`; on 2 cores of
+that speed it would take about 61 minutes. The same benches, with the same
+figures, took 283.9 CPU minutes (39 minutes 58 seconds of wall clock) in the
+clean-clone run of commit 71a73ca and 308.4 (44 minutes 43 seconds) in that of
+commit dde2017, each alone on an 8-core machine of an earlier session, about
+142 and 154 minutes on 2 cores, over both CI's 120 minutes and the budget. In
+the run of ae176dd the twelve test-mode runs take 60.3 CPU minutes of ngspice
+time (151 in that of 71a73ca): the logic's output stage, three 16.6 ns
+transients, three held-logic runs for the self-heating point and one AC run
+each. The four function runs take 12.6 (36) and the four `dacpath` runs 1.5
+(3.5). The self-heating costs each state of the states and noise benches one
+operating point more in the first state and a prediction from the codes after
+it. The test mode is reworked next, and its transients are where the time has
+to come from.
