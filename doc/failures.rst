@@ -419,10 +419,11 @@ earlier circuit the fitted phases were within 1.1 to 4.5 degrees rms of AC and
 the unfitted ones within 3.0 to 4.8 degrees. On the present circuit the
 recovery without the fit gives 3.1 to 16.1 degrees, above the row's 6 in seven
 of the twelve runs and at every corner (worst slow_hot, mismatch sample 1;
-clean-clone CI run of commit ae176dd), so the phases are taken with the fit
-(Cupel datasheet, section "Test mode"). With four states the fit of three
-unknowns leaves one degree of freedom, so it can absorb a part of a real error;
-the unfitted figure is printed beside it.
+clean-clone CI run of commit ae176dd, schematic blocks with the extracted core,
+static electrothermal point, bench supply route), so the phases are taken with
+the fit (Cupel datasheet, section "Test mode"). With four states the fit of
+three unknowns leaves one degree of freedom, so it can absorb a part of a real
+error; the unfitted figure is printed beside it.
 
 The last zero-code reading differs from the first. A drift common to the three
 runs cancels from the cross terms and enters only through each state's own
